@@ -1,0 +1,92 @@
+waltz first integrator settling, full-scale dac step and half-scale input
+.param tclk = {eco > 0.5 ? 781.25n : 195.3125n}
+.param tstop = {6.5*tclk}
+.csparam tclk = {tclk}
+.csparam vdd_half = {vdd/2}
+.include top/int1.spice
+.include top/int2.spice
+
+* supply and references
+vsup vdd 0 {vdd}
+vss vss 0 0
+vrefp refp_s 0 1.35
+rrefp refp_s refp 50
+vrefn refn_s 0 0.45
+rrefn refn_s refn 50
+vcm cm_s 0 0.9
+rcm cm_s cm 50
+
+* input zero, then half scale from the middle of clock 5 phase 2
+vinp inp_s 0 pwl(0 0.9 {5.25*tclk} 0.9 {5.25*tclk + 1n} 1.125)
+rinp inp_s inp 50
+vinn inn_s 0 pwl(0 0.9 {5.25*tclk} 0.9 {5.25*tclk + 1n} 0.675)
+rinn inn_s inn 50
+
+* clock, enable, speed
+vclk clk_s 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
+rclk clk_s clk 50
+ven en_s 0 pwl(0 0 {tclk/4} 0 {tclk/4 + 1n} {vdd})
+ren en_s en 50
+veco eco_s 0 {eco*vdd}
+reco eco_s eco 50
+
+* decisions: up for clock 5 alone, as a comparator would give them
+vup up_s 0 pwl(0 0 {5*tclk + 1n} 0 {5*tclk + 2n} {vdd} {6*tclk + 1n} {vdd} {6*tclk + 2n} 0)
+rup up_s up 50
+vdn dn_s 0 0
+rdn dn_s dn 50
+
+xbias vdd vss en eco ib1 ib2 vcmi vbcm bias
+xclock vdd vss clk en p1 p1b p1e p1eb p2 p2b p2e p2eb stb clkgen
+xwake vdd vss clk en rst rstb wake
+xdac vdd vss up dn p2 p2b dup dupb ddn ddnb dz dzb dacdrv
+xint1 vdd vss inp inn refp refn cm vcmi vbcm x1p x1n rst rstb p1 p1b p1e p1eb p2 p2b p2e p2eb
++ dup dupb ddn ddnb dz dzb ib1 int1
+
+* next stage as load
+xint2 vdd vss x1p x1n cm vcmi vbcm x2p x2n rst rstb p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 int2
+xaddh vdd vss inp inn x1p x1n x2p x2n refp refn cm p1 p1b p2 p2b sumhp sumhn adder
+xaddl vdd vss inp inn x1p x1n x2p x2n refn refp cm p1 p1b p2 p2b sumlp sumln adder
+xcmph vdd vss en sumhp sumhn stb cmph comparator
+xcmpl vdd vss en sumln sumlp stb cmpl comparator
+cx1p x1p vss 40f
+cx1n x1n vss 40f
+
+.save v(x1p) v(x1n) v(dup) v(dz)
+.option klu
+.tran {tclk/2000} {tstop} 0 {tclk/1000}
+
+* settling is timed from the dac control edge to the last exit from the band
+.control
+run
+let x1 = v(x1p) - v(x1n)
+let vmid = vdd_half
+let t5 = 5*tclk
+let t5end = 5.5*tclk - 0.5e-9
+let t6 = 6*tclk
+let t6end = 6.5*tclk - 0.5e-9
+
+meas tran tfull when v(dup)=$&vmid rise=1 from=$&t5
+meas tran full_start find x1 at=$&tfull
+meas tran full_end find x1 at=$&t5end
+let band = 5e-4*abs(full_end - full_start)
+let error = abs(x1 - full_end)
+meas tran tfull_last when error=$&band cross=last from=$&tfull to=$&t5end
+let settle_ns = (tfull_last - tfull)*1e9
+let step_full_mv = (full_end - full_start)*1e3
+
+meas tran thalf when v(dz)=$&vmid rise=1 from=$&t6
+meas tran half_start find x1 at=$&thalf
+meas tran half_end find x1 at=$&t6end
+let band = 5e-4*abs(half_end - half_start)
+let error = abs(x1 - half_end)
+meas tran thalf_last when error=$&band cross=last from=$&thalf to=$&t6end
+let settle_half_ns = (thalf_last - thalf)*1e9
+let step_half_mv = (half_end - half_start)*1e3
+
+echo "settle_ns = $&settle_ns"
+echo "settle_half_ns = $&settle_half_ns"
+echo "step_full_mv = $&step_full_mv"
+echo "step_half_mv = $&step_half_mv"
+.endc
+.end

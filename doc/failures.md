@@ -1,0 +1,95 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix.
+
+## Small transmission gates at ss_cold
+
+The first Cs1 switches (minimum-size low-threshold gates) reached 7.7 kOhm near 0.9 V at ss, 1.62 V, -40 C,
+because both devices are close to threshold there. The Cs1 gates were resized to 16 um NMOS and 32 um PMOS,
+which gives at most 781 Ohm at ss_cold in `benches/switch_ron.sp`.
+
+## Switch wells tied to the source
+
+Low-threshold PMOS switches with their wells on the source forward-biased the well diode when the source
+swung above the supply during bottom-plate transitions. Every switch well now sits on VDD and every NMOS body
+on VSS.
+
+## Summing nodes without a DC path in transient
+
+With only the 1 TOhm closure as a DC path, the summing-node common mode of a transient drifted away from
+VCMI over a few clocks. The closure belongs to the loop benches alone. In operation the phase-1 switches
+restore the summing nodes to VCMI every clock, and RST holds them there during wake-up.
+
+## Zero-level DAC path
+
+The zero level connects both Cs1 bottom plates to VCM, where a transmission gate is weakest, so it was the
+slowest DAC path at ss_cold. Its switches share the reference switches' size, and the half-scale case of
+`int1_settle` measures it.
+
+## gmin against the 1 TOhm closures
+
+In `ota1_loop` the first operating point had both outputs at 0 V and no unity-gain crossing. The default
+gmin of 1 pS across each off switch at the summing nodes and the CMFB control node is as large as the
+1 TOhm closure, so it pulled those nodes toward VBCM and VCMI instead of the closure's level. The loop
+and offset benches set gmin to 1e-15 S, after which ota1 settles at -20 mV input common-mode error.
+
+## OTA power-down detector in economy
+
+In economy ota1 came up with its output stage parked off. The power-down detector compared a 1 um
+sink mirror against a weak pull-up of about 0.9 uA, and in economy the mirror carries only 0.5 uA, so the
+detector read power-down. The detector now uses a 4 um mirror (2 uA in economy) against two long pull-ups
+in series (0.4 uA).
+
+## StrongARM decision with coarse time steps
+
+The first comparator (4 um tail and minimum-length devices) regenerated within 0.3 ns. With a maximum
+step of 0.5 ns to 1 ns, ngspice's trapezoidal integration resolved the latch the wrong way round for
+inputs of 2 mV to 20 mV, so a comparator looked inverted in `logic_check`. The core was resized for a
+regeneration of about 1 ns (1 um tail at 0.5 um length, 0.5 um input pair, 0.3 um latch), and every deck
+that holds a comparator uses Gear integration. Decisions were then right at 0.5 mV, 2 mV, 20 mV and 200 mV
+of either sign at tt, ss_cold and ff_hot with maximum steps of 1 ns and 4 ns.
+
+## Bias start-up at ss_cold
+
+After a supply ramp at ss_cold the reference settled at 0.08 uA. The start-up device joined the PMOS and
+NMOS gates (VP to VN), and with a 1.09 V PMOS gate drive and a 0.53 V NMOS gate drive the core and the
+start-up branch found a joint operating point in which VN stayed below the threshold of the shut-off
+device. The start-up device now pulls VP to VSS, so the PMOS mirrors drive VN until the shut-off device
+turns on. `bias_startup` then gives 4.1 uA at ss_cold and 5.7 to 8.1 uA at the other corners and
+crossings, for ramps of 1 us and 100 us.
+
+## Offset bench at 85 C
+
+Closed through 1 TOhm, the offset bench gave a sigma of 397 mV at ff_hot, because a junction-leakage
+difference of a fraction of a pA between the summing nodes, times 1 TOhm, swamps the amplifier offset.
+The offset bench closes its follower loop through 1 MOhm instead (3.2 mV sigma at ff_hot, 3.1 mV at tt).
+The loop benches keep 1 TOhm on the summing nodes and use 1 GOhm on the CMFB control node, which carries
+common mode only.
+
+## Output common mode of ota2
+
+The first whole-modulator run at tt (fast, half scale) converted with a mean of 0.494 but gave a wake-up
+count of 177, because the ota2 output common mode sat 10.6 mV below VCM for the whole run. The
+switched-capacitor CMFB holds the output common-mode error equal to the difference between the control
+voltage the amplifier needs and VBCM, and ota2 needed 9.5 mV less than the replica gives at tt, 15 to 20 mV
+less at ff_hot and about the same at ss_cold. The control mirror ratio of ota2 was lowered from 1.67 to 1.39,
+which centres the error between the corners: `ota_dc` after twenty clocks gives 0, +6.6 and -6.2 mV at tt,
+ss_cold and ff_hot at the end of phase 2. Doubling the control share of the top current instead made the
+common-mode loop ring at ff_hot (-50 mV average). The crossing ss_hot still reads +13 mV, and ota1 reads
+-12.4 mV at ff_hot_lowv.
+
+## Wake-up common mode (open)
+
+The wake-up row is not met yet. At ss_cold in fast mode the ota1 output stage pulls against the RST
+switches, which hold its outputs 45 mV below VCM at clock 4, so the common mode is still 11.5 mV off at
+clock 8 (wake-up at clock 12). In economy at tt the ota2 summing nodes settle 11 mV below VCMI, which
+follows the ota2 output common-mode error through Ci2 and the charge injected at the phase edges. Neither
+is fixed yet, and the row stands in `signoff/pending`.
+
+A first attempt on this row doubled the CMFB refresh capacitors (ota1 100 fF, ota2 40 fF), so that a
+start-up error halves each clock, and lowered the ota2 control ratio from 1.39 to 1.33. Run with
+`tools/spicerun CORNER benches/modulator.sp eco=E din=0.5` at the three corners, it gave wake-up counts of
+6 / 2 at tt, 11 / 7 at ss_cold and 3 / 177 at ff_hot (fast / economy), with every mean at 0.500. The ff_hot
+economy run still has the ota2 summing nodes 12.5 mV below VCMI, and at ss_cold the ota1 outputs are still
+held 45 mV low in RST, which leaves 27 mV on the ota1 inputs at clock 8. The attempt is not in the cells
+yet, because it does not meet the row either and no whole CI run was made with it.
