@@ -45,10 +45,9 @@ xffdn clk dn vss vss vddl vddl qdn sky130_fd_sc_hd__dfxtp_1
 + @m.xdut.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xint2.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
 
-
 * Trapezoidal steps of a nanosecond can resolve a strongarm latch the wrong way round.
-* A relative tolerance of 0.2% cuts a quarter of the iterations and is far below the
-* accuracy that a bitstream mean needs.
+* The relative tolerance is loosened to 0.2% to shorten the run. Its effect on the mean
+* has not been measured against a run at the default tolerance.
 .option method=gear klu reltol=2e-3
 .tran {tclk/400} {tstop} 0 {tclk/200}
 

@@ -158,8 +158,9 @@ allowed 45 minutes, so that eight runs sharing the memory bandwidth stay clear o
 
 ## Departures from the plan
 
-- The amplifiers run below the planned currents (ota1 tail 116 uA, output stage 87 uA a side at tt), since
-  the phase margins and the settling limits are met with them. The modulator draws 0.72 mA in fast
+- The amplifiers run below the planned currents (ota1 tail 116 uA at tt, fast mode, printed by `signoff sim
+  ota1_loop`, and output stage 87 uA a side at tt from `make amplifiers`), since the phase margins and the
+  settling limits are met with them. The modulator draws 0.72 mA in fast
   mode at tt, against the 1.0 mA of the plan's budget.
 - The loop benches close the CMFB control node through 1 GOhm instead of 1 TOhm. At 85 C a few pA of
   junction leakage on that node, times 1 TOhm, pulled the output common mode to the rail. The node carries
@@ -188,5 +189,11 @@ with its reason.
 The tools are ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`.
 A whole `.ci/run` on a clean clone took 51 minutes (3056 s) on 8 cores, almost all of it in the 11
 whole-modulator transients, and ended with SIGNOFF OPEN.
+
+One planted fault is in `tests/faults/`, and `signoff run` applies it to a copy of the project. In
+`startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
+line, so the reference stays in its zero-current state (0.46 pA after a 1 us ramp at tt, from `tools/spicerun
+tt benches/bias_startup.sp ramp_us=1` on the patched copy), and the bias_startup row must fail. The fault that
+moves a model figure, the layout fault and the logic fault are not written yet and stand in `signoff/pending`.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures.md`.
