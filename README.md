@@ -146,15 +146,15 @@ Run times (R6), for one run of one corner:
 |---|---|---|
 | ota1_loop | 6 | under 0.1 |
 | ota2_loop | 6 | under 0.1 |
-| int1_settle | 6 | 1.3 to 1.7 |
+| int1_settle | 6 | 1.8 to 2.0 |
 | bias_startup | 6 | under 0.1 |
-| modulator | 11 | 23.5 to 27.2 |
-| powerdown | 3 | 1.2 to 1.5 |
+| modulator | 11 | 30.1 to 34.5 |
+| powerdown | 3 | 1.4 to 1.6 |
 | offset | 30 | under 0.1 |
 
 These times come from the `.ci/run` of this release on a clean clone, with eight simulations side by side
-on 8 cores. A modulator run alone or beside one other takes 17 to 19 minutes. The modulator bench is
-allowed 45 minutes, so that eight runs sharing the memory bandwidth stay clear of the time-out.
+on 8 cores. A modulator run alone or beside one other took 17 to 19 minutes with `tools/spicerun`. The modulator bench is allowed 60 minutes, so that eight
+runs sharing the memory bandwidth stay clear of the time-out.
 
 ## Departures from the plan
 
@@ -187,8 +187,9 @@ with its reason.
 | `.ci/run` | what CI runs on a clean clone: installs what is missing, then `make test` |
 
 The tools are ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`.
-A whole `.ci/run` on a clean clone took 51 minutes (3056 s) on 8 cores, almost all of it in the 11
-whole-modulator transients, and ended with SIGNOFF OPEN.
+A whole `.ci/run` on a clean clone took 64 minutes (3836 s) on 8 cores, almost all of it in the 11
+whole-modulator transients, and ended with SIGNOFF OPEN. That is twice the 30 minutes that CI aims at, and
+it is not brought down yet. The planted fault took 6 s of it.
 
 One planted fault is in `tests/faults/`, and `signoff run` applies it to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
