@@ -153,8 +153,9 @@ Run times (R6), for one run of one corner:
 | offset | 30 | under 0.1 |
 
 These times come from the `.ci/run` of this release on a clean clone, with eight simulations side by side
-on 8 cores. A modulator run alone or beside one other took 17 to 19 minutes with `tools/spicerun`. The modulator bench is allowed 60 minutes, so that eight
-runs sharing the memory bandwidth stay clear of the time-out.
+on 8 cores. A modulator run alone or beside one other took 17 to 19 minutes with `tools/spicerun`. The
+modulator bench is allowed 60 minutes, so that eight runs sharing the memory bandwidth stay clear of the
+time-out.
 
 ## Departures from the plan
 
