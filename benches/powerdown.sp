@@ -43,7 +43,7 @@ xffdns clks dns vss vss vddl vddl qdns sky130_fd_sc_hd__dfxtp_1
 
 .save i(vfast) i(vslow)
 
-* same integration as the modulator deck
+* gear and klu, as in the modulator deck
 .option method=gear klu
 .tran {tfast/100} {tstop} 0 {tfast/50}
 

@@ -63,7 +63,8 @@ real-number model and the decimator are not built yet; `signoff/pending` lists t
 Every figure below is from the schematic, with junction areas and estimated wire loads, and names the run
 that produced it. A `signoff sim` run is `signoff sim signoff/waltz.toml BENCH --corner CORNER`, and a
 `spicerun` run is `tools/spicerun CORNER DECK PARAMS` (the same deck outside the sign-off). Both speeds are
-given as fast / economy.
+given as fast / economy. The whole `signoff run` of this release's `.ci/run` gave the same figures for
+every row that it runs at that corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -90,7 +91,8 @@ CLK edge, at the end of phase 2.
 | ota1 output common-mode error at clock 4, 8, 16 (mV), fast | 10 at clock 8 | -2.8, -3.3, -1.1 | -44.8, -11.5, -2.5 | -1.0, -4.9, -2.9 |
 | ota2 input common-mode error at clock 4, 8, 16 (mV), economy | 10 at clock 8 | 0.0, -9.6, -11.2 | 0.0, -4.4, -5.3 | 0.0, -12.2, -12.1 |
 
-The `.ci/run` of this release gave the same figures in its own modulator runs. With a negative half-scale
+The figures above are those of the modulator runs in the whole `signoff run` of this release's `.ci/run`,
+and `tools/spicerun` runs the same deck outside the sign-off. With a negative half-scale
 input at tt it gave a mean of -0.500 in fast mode and -0.494 in economy, with the same supply currents.
 Three samples with device mismatch at tt in fast mode gave means of 0.494 to 0.500.
 
@@ -161,17 +163,19 @@ time-out.
 
 - The amplifiers run below the planned currents (ota1 tail 116 uA at tt, fast mode, printed by `signoff sim
   ota1_loop`, and output stage 87 uA a side at tt from `make amplifiers`), since the phase margins and the
-  settling limits are met with them. The modulator draws 0.72 mA in fast
-  mode at tt, against the 1.0 mA of the plan's budget.
+  settling limits are met with them. The modulator draws 0.72 mA in fast mode at tt (modulator bench in
+  the `.ci/run` of this release), against the 1.0 mA of the plan's budget.
 - The loop benches close the CMFB control node through 1 GOhm instead of 1 TOhm. At 85 C a few pA of
   junction leakage on that node, times 1 TOhm, pulled the output common mode to the rail. The node carries
   common mode only, so the differential loop gain is unchanged. The summing nodes keep their 1 TOhm
-  closures, and the printed input common mode shows their leakage (-156 mV at ff_hot).
+  closures, and the printed input common mode shows their leakage (-156 mV at ff_hot, from `signoff sim
+  ota1_loop --corner ff_hot`).
 - The offset bench closes its follower loop through 1 MOhm, for the same reason.
 - The loop benches set gmin to 1e-15 S, because the default 1 pS across each off switch is as large as
   the 1 TOhm closure.
-- Every deck that holds a comparator uses Gear integration, and the modulator deck a relative tolerance of
-  0.2%, as `doc/failures.md` explains.
+- Every deck that holds a comparator uses Gear integration, as `doc/failures.md` explains. The modulator
+  deck also loosens the relative tolerance to 0.2% to shorten its run. Its effect on the mean has not been
+  measured against a run at the default tolerance.
 
 ## Sign-off and tests
 
