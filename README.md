@@ -92,8 +92,9 @@ CLK edge, at the end of phase 2.
 | ota2 input common-mode error at clock 4, 8, 16 (mV), economy | 10 at clock 8 | 0.0, -9.6, -11.2 | 0.0, -4.4, -5.3 | 0.0, -12.2, -12.1 |
 
 The figures above are those of the modulator runs in the whole `signoff run` of this release's `.ci/run`,
-and `tools/spicerun` runs the same deck outside the sign-off. With a negative half-scale
-input at tt it gave a mean of -0.500 in fast mode and -0.494 in economy, with the same supply currents.
+and `tools/spicerun` runs the same deck outside the sign-off. With a negative half-scale input at tt
+that run gave a mean of -0.500 in fast mode and -0.494 in economy, with supply currents of 0.717 and
+0.207 mA.
 Three samples with device mismatch at tt in fast mode gave means of 0.494 to 0.500.
 
 The wake-up row is not met. In economy at tt the ota2 summing nodes settle 11 mV below VCMI. In fast mode
