@@ -3,15 +3,20 @@ SHELL := bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/runs
+LAYOUT := build/layout
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot ff_hot_lowv ss_cold_rlow
+JOBS ?= 4
 
-.PHONY: setup run test unit signoff pending review switches amplifiers adder logic lock clean
+.PHONY: setup run test unit signoff pending layout review switches amplifiers adder logic crossings mismatch lock clean
 
 setup:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
 	@command -v ngspice >/dev/null || { echo "ngspice is missing" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing" >&2; exit 1; }
+	@command -v magic >/dev/null || { echo "magic is missing" >&2; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "no sky130A under PDK_ROOT" >&2; exit 1; }
 
 # whole modulator at tt, fast mode, half-scale input
@@ -19,7 +24,7 @@ run: setup
 	RUNDIR=$(RUNS) tools/spicerun tt benches/modulator.sp eco=0 din=0.5
 	$(PYTHON) benches/modulator_post.py $(RUNS)/modulator/tt_eco0_din0.5
 
-test: setup unit signoff pending
+test: setup layout unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -30,6 +35,18 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# drawn first-integrator core, each cell from its magic script
+layout: $(LAYOUT)/int1.gds
+
+$(LAYOUT)/ota1.gds: layout/ota1.tcl cells/ota1.spice
+$(LAYOUT)/sc1.gds: layout/sc1.tcl cells/sc1.spice
+$(LAYOUT)/int1.gds: layout/int1.tcl top/int1.spice $(LAYOUT)/ota1.gds $(LAYOUT)/sc1.gds
+
+$(LAYOUT)/%.gds:
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -n 20 $*.log >&2; exit 1; }
+	test -s $@
 
 # design-review benches at the signoff corners and the crossings
 review: switches amplifiers adder logic
@@ -45,6 +62,13 @@ adder:
 
 logic:
 	for corner in $(CORNERS) ss_hot; do echo "== $$corner"; RUNDIR=$(RUNS) tools/spicerun $$corner benches/logic_check.sp tclk_ns=195.3125; done
+
+# crossings of supply, temperature and passives, and device mismatch with fixed seeds
+crossings:
+	RUNDIR=$(RUNS) tools/crossings $(JOBS)
+
+mismatch:
+	RUNDIR=$(RUNS) tools/mismatch $(JOBS)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,5 +1,6 @@
 waltz first integrator settling, full-scale dac step and half-scale input
-.param tclk = {eco > 0.5 ? 781.25n : 195.3125n}
+.param stretch = 4
+.param tclk = {stretch*(eco > 0.5 ? 781.25n : 195.3125n)}
 .param tstop = {6.5*tclk}
 .csparam tclk = {tclk}
 .csparam vdd_half = {vdd/2}
@@ -37,8 +38,8 @@ vdn dn_s 0 0
 rdn dn_s dn 50
 
 xbias vdd vss en eco ib1 ib2 vcmi vbcm bias
-xclock vdd vss clk en p1 p1b p1e p1eb p2 p2b p2e p2eb stb clkgen
-xwake vdd vss clk en rst rstb wake
+xclock vdd vss clk en ready p1 p1b p1e p1eb p2 p2b p2e p2eb stb clkgen
+xwake vdd vss clk en rst rstb ready wake
 xdac vdd vss up dn p2 p2b dup dupb ddn ddnb dz dzb dacdrv
 xint1 vdd vss inp inn refp refn cm vcmi vbcm x1p x1n rst rstb p1 p1b p1e p1eb p2 p2b p2e p2eb
 + dup dupb ddn ddnb dz dzb ib1 int1
@@ -56,7 +57,10 @@ cx1n x1n vss 40f
 .option klu
 .tran {tclk/2000} {tstop} 0 {tclk/1000}
 
-* settling is timed from the dac control edge to the last exit from the band
+* Settling is timed from the dac control edge to the last exit from the band about the value that the
+* same step reaches in a phase four times longer, which the first run gives. A step still outside the
+* band at the end of its phase reads as the whole phase.
+
 .control
 run
 let x1 = v(x1p) - v(x1n)
@@ -65,27 +69,55 @@ let t5 = 5*tclk
 let t5end = 5.5*tclk - 0.5e-9
 let t6 = 6*tclk
 let t6end = 6.5*tclk - 0.5e-9
+meas tran full_final find x1 at=$&t5end
+meas tran half_final find x1 at=$&t6end
+set full_ref = $&full_final
+set half_ref = $&half_final
+
+alterparam stretch = 1
+reset
+run
+let x1 = v(x1p) - v(x1n)
+let vmid = vdd_half
+let full_final = $full_ref
+let half_final = $half_ref
+let t5 = 5*tclk
+let t5end = 5.5*tclk - 0.5e-9
+let t6 = 6*tclk
+let t6end = 6.5*tclk - 0.5e-9
 
 meas tran tfull when v(dup)=$&vmid rise=1 from=$&t5
 meas tran full_start find x1 at=$&tfull
 meas tran full_end find x1 at=$&t5end
-let band = 5e-4*abs(full_end - full_start)
-let error = abs(x1 - full_end)
+let band = 5e-4*abs(full_final - full_start)
+let error = abs(x1 - full_final)
+meas tran full_error_end find error at=$&t5end
 meas tran tfull_last when error=$&band cross=last from=$&tfull to=$&t5end
 let settle_ns = (tfull_last - tfull)*1e9
-let step_full_mv = (full_end - full_start)*1e3
+if full_error_end > band
+  let settle_ns = (t5end - tfull)*1e9
+end
+let settle_error_pct = 100*full_error_end/abs(full_final - full_start)
+let step_full_mv = (full_final - full_start)*1e3
 
 meas tran thalf when v(dz)=$&vmid rise=1 from=$&t6
 meas tran half_start find x1 at=$&thalf
 meas tran half_end find x1 at=$&t6end
-let band = 5e-4*abs(half_end - half_start)
-let error = abs(x1 - half_end)
+let band = 5e-4*abs(half_final - half_start)
+let error = abs(x1 - half_final)
+meas tran half_error_end find error at=$&t6end
 meas tran thalf_last when error=$&band cross=last from=$&thalf to=$&t6end
 let settle_half_ns = (thalf_last - thalf)*1e9
-let step_half_mv = (half_end - half_start)*1e3
+if half_error_end > band
+  let settle_half_ns = (t6end - thalf)*1e9
+end
+let settle_half_error_pct = 100*half_error_end/abs(half_final - half_start)
+let step_half_mv = (half_final - half_start)*1e3
 
 echo "settle_ns = $&settle_ns"
+echo "settle_error_pct = $&settle_error_pct"
 echo "settle_half_ns = $&settle_half_ns"
+echo "settle_half_error_pct = $&settle_half_error_pct"
 echo "step_full_mv = $&step_full_mv"
 echo "step_half_mv = $&step_half_mv"
 .endc

@@ -1,6 +1,7 @@
 waltz modulator from enable to clock 176
 .param tclk = {eco > 0.5 ? 781.25n : 195.3125n}
-.param ten = {2.25*tclk}
+.param enable_ns = 0
+.param ten = {enable_ns > 0 ? enable_ns*1n : 2.25*tclk}
 .param tstop = {178*tclk}
 .csparam tclk = {tclk}
 .include top/int1.spice
@@ -32,6 +33,13 @@ ren en_s en 50
 veco eco_s 0 {eco*vdd}
 reco eco_s eco 50
 
+* fine steps through each strobe
+* The comparator latch regenerates in about 50 ps, and a step of a nanosecond can resolve it the wrong
+* way. This source only sets time breakpoints every 0.5 ns for 10 ns after each falling CLK edge,
+* where the strobe comes, so the simulator takes short steps there and long ones elsewhere.
+vfine fine 0 pwl(0 0 0.5n 0.001 1n 0 1.5n 0.001 2n 0 2.5n 0.001 3n 0 3.5n 0.001 4n 0 4.5n 0.001 5n 0 5.5n 0.001 6n 0 6.5n 0.001 7n 0 7.5n 0.001 8n 0 8.5n 0.001 9n 0 9.5n 0.001 10n 0 {tclk} 0) r=0
+rfine fine 0 1meg
+
 xdut vdd vss inp inn refp refn cm clk en eco up dn waltz
 
 * decimator input flip-flops, on a supply of their own
@@ -42,14 +50,11 @@ xffdn clk dn vss vss vddl vddl qdn sky130_fd_sc_hd__dfxtp_1
 + v(xdut.xint1.sp) v(xdut.xint1.sn) v(xdut.x1p) v(xdut.x1n)
 + v(xdut.xint2.sp) v(xdut.xint2.sn) v(xdut.x2p) v(xdut.x2n) v(xdut.vcmi)
 + @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xint2.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
 
-* Trapezoidal steps of a nanosecond can resolve a strongarm latch the wrong way round.
-* The relative tolerance is loosened to 0.2% to shorten the run. Its effect on the mean
-* has not been measured against a run at the default tolerance.
+* The relative tolerance is loosened to 0.2% to shorten the run. The maximum step is that of the fast
+* clock in both speeds, because steps of 15 ns in economy set UP and DN together in one clock.
 .option method=gear klu reltol=2e-3
-.tran {tclk/400} {tstop} 0 {tclk/200}
+.tran 0.5n {tstop} 0 3.90625n
 
 .control
 run
@@ -64,10 +69,8 @@ let ota1_out_cm = (v(xdut.x1p) + v(xdut.x1n))/2 - v(cm)
 let ota2_in_cm = (v(xdut.xint2.sp) + v(xdut.xint2.sn))/2 - vcmi
 let ota2_out_cm = (v(xdut.x2p) + v(xdut.x2n))/2 - v(cm)
 let bias = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-let ota1_tail = @m.xdut.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
-let ota2_tail = @m.xdut.xint2.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat clk en up dn idd ota1_in_cm ota1_out_cm ota2_in_cm ota2_out_cm bias ota1_tail ota2_tail
+wrdata modulator.dat clk en up dn idd ota1_in_cm ota1_out_cm ota2_in_cm ota2_out_cm bias
 .endc
 .end

@@ -7,9 +7,9 @@ import sys
 import numpy as np
 
 COLUMNS = ("time", "clk", "en", "up", "dn", "idd", "ota1_in_cm", "ota1_out_cm",
-           "ota2_in_cm", "ota2_out_cm", "bias", "ota1_tail", "ota2_tail")
+           "ota2_in_cm", "ota2_out_cm", "bias")
 COMMON_MODES = ("ota1_in_cm", "ota1_out_cm", "ota2_in_cm", "ota2_out_cm")
-CURRENTS = ("bias", "ota1_tail", "ota2_tail")
+CURRENTS = ("bias",)
 
 FIRST_CLOCK = 16
 LAST_CLOCK = 175
@@ -127,6 +127,9 @@ def figures(table):
             result[f"{name}_mv_{clock}"] = float(sample(table, name, when)) * 1e3
         for name in CURRENTS:
             result[f"{name}_ua_{clock}"] = abs(float(sample(table, name, when))) * 1e6
+    final = edges[-FINAL_CLOCKS:] - GUARD
+    for name in COMMON_MODES:
+        result[f"{name}_mv_end"] = float(np.mean(sample(table, name, final))) * 1e3
     return result
 
 

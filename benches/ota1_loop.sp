@@ -62,12 +62,20 @@ cx1n x1n vss 70f
 .option gmin=1e-15
 
 .control
-save v(sp) v(sn) v(drivep) v(driven) v(x1p) v(x1n) v(vcmi) @m.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
+* The bias is read in the bias cell, because the drawn ota1 is flat and its devices are renamed.
+save v(sp) v(sn) v(drivep) v(driven) v(x1p) v(x1n) v(vcmi) v(vbcm)
++ @m.xbias.xib10.msky130_fd_pr__nfet_01v8[id] @m.xbias.xib11.msky130_fd_pr__nfet_01v8[id]
++ @m.xbias.xib12.msky130_fd_pr__nfet_01v8[id] @m.xbias.xib13.msky130_fd_pr__nfet_01v8[id]
 op
 let in_cm_mv = ((v(sp) + v(sn))/2 - v(vcmi))*1e3
-let tail_ua = abs(@m.xota.xmtail.msky130_fd_pr__pfet_01v8[id])*1e6
+let ib_ua = 1e6*(@m.xbias.xib10.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xib11.msky130_fd_pr__nfet_01v8[id]
++ + @m.xbias.xib12.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xib13.msky130_fd_pr__nfet_01v8[id])
 echo "in_cm_mv = $&in_cm_mv"
-echo "tail_ua = $&tail_ua"
+let vcmi_v = v(vcmi)
+let vbcm_v = v(vbcm)
+echo "ib_ua = $&ib_ua"
+echo "vcmi_v = $&vcmi_v"
+echo "vbcm_v = $&vbcm_v"
 
 ac dec 20 1 10G
 let loop = -(v(sn) - v(sp))/(v(drivep) - v(driven))

@@ -55,15 +55,15 @@ xmpv VGF VP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.
 xmnr VGF VGF VR VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ follower replica, same body bias
 xrv VR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=185
 
-* input common mode follower, 4 x 3 uA
+* input common mode follower, 4 x 12 uA
 xmf0 VDD VGF VCMI VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmf1 VDD VGU VCMI VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmf2 VDD VGU VCMI VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmf3 VDD VGU VCMI VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xms0 VCMI VN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xms1 VCMI VNU VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xms2 VCMI VNU VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xms3 VCMI VNU VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xms0 VCMI VN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 uA, sinks the top-plate charge within a phase
+xms1 VCMI VNU VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xms2 VCMI VNU VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xms3 VCMI VNU VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xccmi VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * cmfb reference, 4 x 3 uA into a density replica of the cmfb device

@@ -22,19 +22,32 @@ xlock_zero request_zero_n DUP DDN VSS VSS VDD VDD on_zero sky130_fd_sc_hd__nor3_
 
 * gate drivers
 * each true output is driven from its own complement, so it turns on after and off after the pmos gate, and the interlock sees the last edge
-xdrive_up_n on_up VSS VSS VDD VDD on_up_n sky130_fd_sc_hd__inv_2
-xdrive_up on_up_n VSS VSS VDD VDD on_up_p sky130_fd_sc_hd__inv_2
-xout_upb on_up_p VSS VSS VDD VDD DUPB sky130_fd_sc_hd__inv_8
-xout_up DUPB VSS VSS VDD VDD DUP sky130_fd_sc_hd__inv_8
+* the pmos devices are high-threshold as in the kit's cells, to keep the leakage with EN low
+xdrive_up_n1 on_up_n on_up VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ the nor3 sees one small gate
+xdrive_up_p1 on_up_n on_up VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_up_n2 on_up_p on_up_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ fanout of four into a driver
+xdrive_up_p2 on_up_p on_up_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_upb_n DUPB on_up_p VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54 $ 0.3 pF of pmos switch gates and wire
+xout_upb_p DUPB on_up_p VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xout_up_n DUP DUPB VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54 $ 0.1 pF of nmos gates and wire, sized as the complement to keep the interlock edge sharp
+xout_up_p DUP DUPB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-xdrive_down_n on_down VSS VSS VDD VDD on_down_n sky130_fd_sc_hd__inv_2
-xdrive_down on_down_n VSS VSS VDD VDD on_down_p sky130_fd_sc_hd__inv_2
-xout_downb on_down_p VSS VSS VDD VDD DDNB sky130_fd_sc_hd__inv_8
-xout_down DDNB VSS VSS VDD VDD DDN sky130_fd_sc_hd__inv_8
+xdrive_down_n1 on_down_n on_down VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xdrive_down_p1 on_down_n on_down VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_down_n2 on_down_p on_down_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xdrive_down_p2 on_down_p on_down_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_downb_n DDNB on_down_p VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xout_downb_p DDNB on_down_p VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xout_down_n DDN DDNB VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xout_down_p DDN DDNB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-xdrive_zero_n on_zero VSS VSS VDD VDD on_zero_n sky130_fd_sc_hd__inv_2
-xdrive_zero on_zero_n VSS VSS VDD VDD on_zero_p sky130_fd_sc_hd__inv_2
-xout_zerob on_zero_p VSS VSS VDD VDD DZB sky130_fd_sc_hd__inv_8
-xout_zero DZB VSS VSS VDD VDD DZ sky130_fd_sc_hd__inv_8
+xdrive_zero_n1 on_zero_n on_zero VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xdrive_zero_p1 on_zero_n on_zero VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_zero_n2 on_zero_p on_zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xdrive_zero_p2 on_zero_p on_zero_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_zerob_n DZB on_zero_p VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xout_zerob_p DZB on_zero_p VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xout_zero_n DZ DZB VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xout_zero_p DZ DZB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 .ends

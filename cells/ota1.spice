@@ -57,18 +57,14 @@ xrzap ZAP AP VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xrzbp ZBP BP VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xrzan ZAN AN VSS sky130_fd_pr__res_high_po w=1.41 l=20
 xrzbn ZBN BN VSS sky130_fd_pr__res_high_po w=1.41 l=20
-cbotp OUTP VSS 25f
-cbotn OUTN VSS 25f
 
 * switched-capacitor cmfb, sensing caps
 xcsp VCTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF
 xcsn VCTRL OUTN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * cmfb refresh caps, on the outputs in phase 1 and on vcm, vbcm in phase 2
-xcrp RTP RBP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
-xcrn RTN RBN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cbrp RBP VSS 3f
-cbrn RBN VSS 3f
+xcrp RTP RBP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ equal to sensing, so a start-up error halves each clock
+xcrn RTN RBN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xs1a RBP P1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1b RBP P1B OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs1c RTP P1 VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,22 +87,22 @@ xrinpn INP RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0
 xrinpp INP RSTB VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrinnn INN RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrinnp INN RSTB VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xroutpn OUTP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xroutpp OUTP RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xroutnn OUTN RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xroutnp OUTN RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xroutpn OUTP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ wide, output stage imbalance at ss_cold
+xroutpp OUTP RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xroutnn OUTN RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xroutnp OUTN RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 
 * reset, output gates to their replica levels and cmfb control to vbcm
 * This keeps the output stage at its quiescent point while the outputs are held, and
 * precharges the miller and sensing caps to their running values.
-xrapn AP RST RP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrapp AP RSTB RP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrann AN RST RP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xranp AN RSTB RP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbpn BP RST RN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbpp BP RSTB RN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbnn BN RST RN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbnp BN RSTB RN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrapn AP RST RP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mid-rail at ss_cold, a drop here unbalances the output stage
+xrapp AP RSTB RP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrann AN RST RP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xranp AN RSTB RP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbpn BP RST RN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbpp BP RSTB RN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbnn BN RST RN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbnp BN RSTB RN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset, replica levels made stiff in both directions by a 3x matched boost
 xrpx RPX RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=54 l=1 nf=6 ad=7.83 as=10.44 pd=55.74 ps=74.32
@@ -126,7 +122,8 @@ xrcp VCTRL RSTB VBCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=
 xpdn PD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in economy, five times the pull-up
 xpdp1 PD VSS PDU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.4 uA
 xpdp2 PDU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdinv PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
+xpdin PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpdip PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdrp RP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdfp VFP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdrn RN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

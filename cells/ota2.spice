@@ -25,7 +25,7 @@ xmtfp AP IB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.
 xmtfn AN IB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xmtcp AP VPC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 8 uA at balance
 xmtcn AN VPC VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmcd VPC VPC VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=1 nf=3 ad=2.784 as=2.784 pd=20.36 ps=20.36 $ ratio 1.39 centres the output cm between ss_cold and ff_hot
+xmcd VPC VPC VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ ratio 1.33 centres the output cm between ss_cold and ff_hot
 xmcm VPC VCTRL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 6 uA, 1 um fingers as the vbcm replica
 
 * floating class-ab control, pmos in its own well
@@ -61,12 +61,12 @@ cbotp OUTP VSS 8f
 cbotn OUTN VSS 8f
 
 * switched-capacitor cmfb, sensing caps
-xcsp VCTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47 $ 40 fF
-xcsn VCTRL OUTN sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
+xcsp VCTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF, so switch charge moves the output cm little
+xcsn VCTRL OUTN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * cmfb refresh caps, on the outputs in phase 2 and on vcm, vbcm in phase 1
-xcrp RTP RBP sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 $ 20 fF
-xcrn RTN RBN sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+xcrp RTP RBP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ equal to sensing, so a start-up error halves each clock
+xcrn RTN RBN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 cbrp RBP VSS 1.5f
 cbrn RBN VSS 1.5f
 xs1a RBP P2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -91,10 +91,10 @@ xrinpn INP RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0
 xrinpp INP RSTB VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrinnn INN RST VCMI VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrinnp INN RSTB VCMI VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xroutpn OUTP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xroutpp OUTP RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xroutnn OUTN RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xroutnp OUTN RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xroutpn OUTP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ holds the output cm within 8 mV at ss_hot
+xroutpp OUTP RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xroutnn OUTN RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xroutnp OUTN RSTB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * reset, output gates to their replica levels and cmfb control to vbcm
 * This keeps the output stage at its quiescent point while the outputs are held, and
@@ -126,7 +126,8 @@ xrcp VCTRL RSTB VBCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=
 xpdn PD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in economy, five times the pull-up
 xpdp1 PD VSS PDU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.4 uA
 xpdp2 PDU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdinv PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
+xpdin PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xpdip PDB PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdrp RP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdfp VFP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdrn RN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

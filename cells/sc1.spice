@@ -66,17 +66,4 @@ xcin6 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=17.53 l=17.53
 xcin7 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=17.53 l=17.53
 xcin8 SN OUTN sky130_fd_pr__cap_mim_m3_1 w=17.53 l=17.53
 
-* bottom-plate parasitics
-* met3 to substrate under each unit, area and fringe, about 1% of the mim capacitance
-cbottom_p bottom_p VSS 25f
-cbottom_n bottom_n VSS 25f
-coutput_p OUTP VSS 50f
-coutput_n OUTN VSS 50f
-
-* wire loads
-ctop_p top_p VSS 5f
-ctop_n top_n VSS 5f
-csum_p SP VSS 10f
-csum_n SN VSS 10f
-
 .ends sc1

@@ -49,4 +49,10 @@ ctop_n top_n VSS 3f
 csum_p SP VSS 5f
 csum_n SN VSS 5f
 
+* charge-cancelling dummies, half width, turned on as the switch beside them turns off
+xdump top_p P2EB top_p VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdumn top_n P2EB top_n VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdusp SP P1EB SP VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xdusn SN P1EB SN VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
 .ends sc2

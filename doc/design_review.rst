@@ -77,3 +77,70 @@ last column are in the README's result tables.
      - moderate
      - Whole circuit at tt first, then corners and layout, then model, decimator and faults.
      - ``signoff/pending`` holds only parts not yet started after each stage.
+
+Second review
+-------------
+
+The first cut's runs and the changed parts of the plan (layout, clkgen, common-mode budget, simulation cost,
+model and decimator) were reviewed again against the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - Once ota1, sc1 and int1 carry layout keys the simulated netlist is Magic's flat one, and a bench that
+       reads a device current inside them (``@m.xdut.xint1.xota.xmtail...``) loses its vector and voids the
+       run.
+     - serious
+     - Device currents are read only in cells that stay schematic: the wake-up bias figure comes from the
+       bias cell, and ``ota1_loop`` prints the bias cell's sink current in place of the ota1 tail current.
+       sp, sn, OUTP and OUTN are labelled in int1's top cell.
+     - ``modulator``, ``ota1_loop`` and ``bias_startup`` print every figure in the ``signoff run`` of
+       ``.ci/run`` with the layout keys set.
+   * - R13
+     - Common-mode terms that no CMFB sees kept the wake-up row open: the ota2 summing nodes 11 to 12 mV
+       below VCMI, and the ota1 outputs held 45 mV low during RST at ss_cold.
+     - serious
+     - VCMI follower sink raised to 48 uA so that VCMI settles before RST ends and recovers within each
+       phase; ota1 reset switches on the output-stage gates widened to 4 um and on the outputs to 36 um;
+       CMFB refresh capacitors equal to the sense capacitors in both OTAs (100 fF); half-width dummy
+       switches on the sc2 top plates and summing nodes; ota2 control mirror ratio 1.33.
+     - The modulator bench prints each common mode at clocks 4, 8 and 16 and its static value at the end of
+       the run (README wake-up table).
+   * - R14
+     - The whole-modulator transient cost 15 CPU-minutes at tt, and CI took 46 to 64 minutes.
+     - serious
+     - Phase, DAC and reset drivers as the project's own sized inverters, fewer and slower delay stages,
+       and a maximum step no finer than the decisions and common modes need.
+     - The side-by-side timing and the CI run-time table in the README.
+   * - R15
+     - A fixed bench bias current puts ss_cold economy at about twice its real current.
+     - moderate
+     - ``int1_drawn`` takes the bias cell's current, VCMI and VBCM at each corner and speed from the
+       ``ota1_loop`` runs, keyed on temperature.
+     - ``int1_drawn.pm_deg`` beside ``ota1_loop.pm_deg`` in the README at every corner and speed.
+   * - R16
+     - The strobe rose as soon as EN rose in a phase 2, so the first decision was taken on adders that had
+       never sampled.
+     - moderate
+     - The strobe is enabled from the wake counter's second stage.
+     - ``both_high`` counted from clock 1 in every modulator run, and runs with EN rising 2 ns before a CLK
+       edge at ss_cold and ff_hot (README).
+   * - R17
+     - Ideal capacitors in ota1 and sc1, PMOS bodies on seven nets and dummies on two nets would stop LVS.
+     - moderate
+     - No ideal element in a drawn cell, one tapped n-well for each PMOS body net, every dummy on one net.
+     - ``signoff run signoff/int1.toml`` (drc and lvs) in ``.ci/run``.
+   * - R18
+     - ``settle_ns`` was timed against the value at the end of the same phase, which hides a tail that runs
+       past it.
+     - moderate
+     - ``int1_settle`` first runs the same step with a phase four times longer and times the settling
+       against that value; a step still outside the band at the end of its phase reads as the whole phase.
+     - ``int1_settle`` prints ``settle_ns`` and ``settle_error_pct`` at every corner in CI.

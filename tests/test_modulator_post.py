@@ -126,10 +126,20 @@ def test_wake_never_settled_exceeds_run():
 
 
 def test_report_clocks_read_before_edge():
-    result = post.figures(build(settle={"ota1_tail": 8}))
-    assert result["ota1_tail_ua_8"] == pytest.approx(5.0)
-    assert result["ota1_tail_ua_16"] == pytest.approx(10.0)
+    result = post.figures(build(settle={"bias": 8}))
+    assert result["bias_ua_8"] == pytest.approx(5.0)
+    assert result["bias_ua_16"] == pytest.approx(10.0)
     assert result["ota1_out_cm_mv_4"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("name, other", [("ota1_in_cm", "ota2_out_cm"), ("ota2_out_cm", "ota1_in_cm")])
+def test_static_error_is_mean_of_last_clocks(name, other):
+    table = build()
+    clock = clock_of(table["time"])
+    table[name] = np.where(clock > post.RUN_CLOCKS - 4, -0.006, -0.002)
+    result = post.figures(table)
+    assert result[f"{name}_mv_end"] == pytest.approx(-4.0)
+    assert result[f"{other}_mv_end"] == pytest.approx(2.0)
 
 
 def test_round_trip_through_file(tmp_path):

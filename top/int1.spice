@@ -6,9 +6,4 @@ xsc VDD VSS VINP VINN VREFP VREFN VCM VCMI sp sn OUTP OUTN P1 P1B P1E P1EB P2E P
 * the p path feeds back from outp, so its summing node is the inverting input
 xota VDD VSS sn sp OUTP OUTN VCM VCMI VBCM RST RSTB P1 P1B P2 P2B IB ota1
 
-* wire loads
-csp sp VSS 15f
-csn sn VSS 15f
-cop OUTP VSS 30f
-con OUTN VSS 30f
 .ends int1

@@ -1,8 +1,8 @@
 .subckt waltz VDD VSS VINP VINN VREFP VREFN VCM CLK EN ECO UP DN
 
 xbias VDD VSS EN ECO ib1 ib2 vcmi vbcm bias
-xclock VDD VSS CLK EN p1 p1b p1e p1eb p2 p2b p2e p2eb stb clkgen
-xwake VDD VSS CLK EN rst rstb wake
+xclock VDD VSS CLK EN ready p1 p1b p1e p1eb p2 p2b p2e p2eb stb clkgen
+xwake VDD VSS CLK EN rst rstb ready wake
 
 * loop filter
 xint1 VDD VSS VINP VINN VREFP VREFN VCM vcmi vbcm x1p x1n rst rstb p1 p1b p1e p1eb p2 p2b p2e p2eb

@@ -78,18 +78,43 @@ ss_cold and ff_hot at the end of phase 2. Doubling the control share of the top 
 common-mode loop ring at ff_hot (-50 mV average). The crossing ss_hot still reads +13 mV, and ota1 reads
 -12.4 mV at ff_hot_lowv.
 
-## Wake-up common mode (open)
+## Wake-up common mode
 
-The wake-up row is not met yet. At ss_cold in fast mode the ota1 output stage pulls against the RST
-switches, which hold its outputs 45 mV below VCM at clock 4, so the common mode is still 11.5 mV off at
-clock 8 (wake-up at clock 12). In economy at tt the ota2 summing nodes settle 11 mV below VCMI, which
-follows the ota2 output common-mode error through Ci2 and the charge injected at the phase edges. Neither
-is fixed yet, and the row stands in `signoff/pending`.
+The first cut missed the wake-up row at four of six corner and speed cases. A first attempt doubled the
+CMFB refresh capacitors (ota1 100 fF, ota2 40 fF) and lowered the ota2 control ratio from 1.39 to 1.33. It
+gave wake-up counts of 6 / 2 at tt, 11 / 7 at ss_cold and 3 / 177 at ff_hot (fast / economy), so it did not
+meet the row either.
 
-A first attempt on this row doubled the CMFB refresh capacitors (ota1 100 fF, ota2 40 fF), so that a
-start-up error halves each clock, and lowered the ota2 control ratio from 1.39 to 1.33. Run with
-`tools/spicerun CORNER benches/modulator.sp eco=E din=0.5` at the three corners, it gave wake-up counts of
-6 / 2 at tt, 11 / 7 at ss_cold and 3 / 177 at ff_hot (fast / economy), with every mean at 0.500. The ff_hot
-economy run still has the ota2 summing nodes 12.5 mV below VCMI, and at ss_cold the ota1 outputs are still
-held 45 mV low in RST, which leaves 27 mV on the ota1 inputs at clock 8. The attempt is not in the cells
-yet, because it does not meet the row either and no whole CI run was made with it.
+Runs of 40 clocks with the common modes printed at every clock then showed four causes, each fixed in the
+cells:
+
+- VCMI was not settled when RST ended. At bias start-up the follower gate overshoots, VCMI rises to 0.6 V at
+  ss_cold, and the 12 uA follower sink takes more than the rest of RST to pull the summing nodes back
+  (0.457 V at RST release against 0.378 V settled). Every phase 1 the Cs1 top plates also moved VCMI by
+  40 mV. The sink is now four times larger (48 uA in fast mode), which brought the ota1 input error at
+  ss_cold from 63 mV to 13 mV one clock after RST.
+- The 1 um reset switches on the ota1 output-stage gates sit near mid-rail at ss_cold and dropped tens of
+  mV, so during RST the output NMOS carried 52 uA against 30 uA in the PMOS and the 12 um output reset
+  switches held the outputs 35 mV low. The gate switches are now 4 um and the output switches 36 um
+  (7 mV in RST at ss_cold). The output error passes to the summing nodes through Ci1 after release.
+- The ota2 CMFB (40 fF sense, 20 fF refresh) let the switch charge and leakage of each clock set a static
+  error of up to 12 mV. Sense and refresh capacitors are now 100 fF in both OTAs and the ota2 control ratio
+  is 1.33.
+- The sc2 top-plate switches leave about 2 fC a clock on the ota2 summing nodes. Half-width dummy switches
+  now absorb it.
+
+With these the 40-clock runs put every common mode within 8.3 mV at clock 8 in both speeds at tt, ss_cold
+and ff_hot.
+
+A second attempt, rejected, shorted the Cs2 bottom plates together in phase 1 instead of tying them to VCM,
+so that the x1 common mode could not reach the ota2 summing nodes. That also removes the only path that
+pulls the summing-node common mode back to VCMI. At ss_cold the ota2 input error was still 70 mV at clock 8
+and 30 mV at clock 40.
+
+## StrongARM decision and the charge tolerance
+
+A slow ramp into the comparator alone gave decisions that changed at random for inputs within about 15 mV
+of zero at tt without mismatch. With the default charge tolerance ngspice steps over the start of
+regeneration, so the latch settles the way the Newton iteration falls. A charge tolerance of 1e-16 C (or a
+relative tolerance of 1e-4) gives one clean transition at 0.2 mV. The comparator offset bench uses it, and
+so do the decks that hold a comparator.
