@@ -5,12 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := build/runs
 LAYOUT := build/layout
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot ff_hot_lowv ss_cold_rlow
 JOBS ?= 4
 
-.PHONY: setup run test unit signoff pending layout review switches amplifiers adder logic crossings mismatch lock clean
+.PHONY: setup run test unit signoff pending layout plots review switches amplifiers adder logic crossings mismatch lock clean
 
 setup:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
@@ -47,6 +48,10 @@ $(LAYOUT)/%.gds:
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -n 20 $*.log >&2; exit 1; }
 	test -s $@
+
+# picture of the drawn core for the README
+plots: $(LAYOUT)/int1.gds
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/int1.gds doc/int1_layout.png
 
 # design-review benches at the signoff corners and the crossings
 review: switches amplifiers adder logic

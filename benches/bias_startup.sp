@@ -21,14 +21,20 @@ cl2p outp2 0 0.4p
 cl2n outn2 0 0.4p
 
 .save v(vdd) v(vcmi) v(vbcm) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xota1.xmb0.msky130_fd_pr__pfet_01v8[id] @m.xota2.xmb0.msky130_fd_pr__pfet_01v8[id]
+.save @m.xbias.xib10.msky130_fd_pr__nfet_01v8[id] @m.xbias.xib11.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xib12.msky130_fd_pr__nfet_01v8[id] @m.xbias.xib13.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xib20.msky130_fd_pr__nfet_01v8[id] @m.xbias.xib21.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbias.xib22.msky130_fd_pr__nfet_01v8[id] @m.xbias.xib23.msky130_fd_pr__nfet_01v8[id]
 .tran {tramp/500} {tend} 0 {tramp/500}
 
 .control
 run
 let ref = 1e6*@m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
-let ib1 = 1e6*@m.xota1.xmb0.msky130_fd_pr__pfet_01v8[id]
-let ib2 = 1e6*@m.xota2.xmb0.msky130_fd_pr__pfet_01v8[id]
+* the amplifier currents are read at the bias sinks, because the drawn ota1 is flat and renamed
+let ib1 = 1e6*(@m.xbias.xib10.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xib11.msky130_fd_pr__nfet_01v8[id]
++ + @m.xbias.xib12.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xib13.msky130_fd_pr__nfet_01v8[id])
+let ib2 = 1e6*(@m.xbias.xib20.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xib21.msky130_fd_pr__nfet_01v8[id]
++ + @m.xbias.xib22.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xib23.msky130_fd_pr__nfet_01v8[id])
 let t0 = tend - 2u
 meas tran ibias_ua avg ref from=$&t0 to=$&tend
 meas tran ib1_ua avg ib1 from=$&t0 to=$&tend

@@ -104,7 +104,14 @@ cells:
   now absorb it.
 
 With these the 40-clock runs put every common mode within 8.3 mV at clock 8 in both speeds at tt, ss_cold
-and ff_hot.
+and ff_hot, on the schematic.
+
+The third attempt is the drawn core. Its first extraction held the ota1 output common mode 40 to 45 mV
+above VCM, because the wiring coupled up to 6 fF from the phase lines into the CMFB control node and
+VBCM (and 14.5 fF from RSTB into OUTP alone). The ota1 tracks were reordered with supply shields between
+phase and signal lanes, which brought those couplings under 0.9 fF. The static errors are now within 9 mV,
+but the common modes carry a ripple of about 5 mV that follows the decisions, so one of them crosses
+10 mV late in the run in 5 of 6 corner and speed cases, and the row stays open.
 
 A second attempt, rejected, shorted the Cs2 bottom plates together in phase 1 instead of tying them to VCM,
 so that the x1 common mode could not reach the ota2 summing nodes. That also removes the only path that
