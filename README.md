@@ -12,13 +12,16 @@ A static pin selects the speed. Fast mode clocks at 5.12 MHz for a 10 kHz band, 
 for a 2.5 kHz band with the amplifier bias cut to a quarter, both at an oversampling ratio of 256.
 Wake-up is part of the design. While EN is low the bias, the phases, the comparator strobe and the wake
 counter are all stopped. When EN rises, RST holds each OTA's inputs at VCMI and its outputs at VCM for four
-clocks, with the CMFB precharged and running, so the loop starts from a known state. The bitstream is used
-from clock 16.
+clocks, with the CMFB precharged and running, so the loop starts from a known state. The comparator strobe
+is enabled from the wake counter's second stage, so the first decision follows a complete phase 2 and a
+complete phase 1 wherever EN rises in the clock. The bitstream is used from clock 16.
 
-This release is the first cut of the whole circuit on transistors, as schematics. Every analog block is a
-hand-written SPICE subcircuit, and the logic that runs during a conversion (phase generator, wake counter,
-DAC driver, comparator latches) is built from sky130_fd_sc_hd cells at transistor level. Layout, the
-real-number model and the decimator are not built yet; `signoff/pending` lists them.
+In this release the first-integrator core (ota1, sc1 and their assembly int1) is drawn, and every row that
+holds it is simulated from Magic's extraction of the drawn cells. The other analog blocks are hand-written
+SPICE subcircuits simulated as schematics with junction areas and estimated wire loads. The logic that runs
+during a conversion (phase generator, wake counter, DAC driver, comparator latches) is built from the
+project's own sized inverters, RC delay stages and a few sky130_fd_sc_hd gates and flip-flops at transistor
+level. The real-number model and the decimator are not built yet, and `signoff/pending` lists them.
 
 ```
  VINP/VINN --+--[ sc1 ]==[ ota1 ]-- x1 --+--[ sc2 ]==[ ota2 ]-- x2 --+
@@ -27,7 +30,7 @@ real-number model and the decimator are not built yet; `signoff/pending` lists t
              +-----|----------------------+--------------------------+--> [ adder ] --> [ comparator ] --> UP
              |     |                                                 +--> [ adder ] --> [ comparator ] --> DN
              |  [ dacdrv ] <--------------------------------------------------------------- UP, DN
- CLK --> [ clkgen ] --> P1, P2, early phases, strobe        EN --> [ wake ] --> RST
+ CLK --> [ clkgen ] --> P1, P2, early phases, strobe        EN --> [ wake ] --> RST, READY
  EN, ECO --> [ bias ] --> ota bias currents, VCMI, VBCM
 ```
 
@@ -47,69 +50,197 @@ real-number model and the decimator are not built yet; `signoff/pending` lists t
 
 | Cell | File | Contents |
 |---|---|---|
-| bias | `cells/bias.spice` | constant-gm reference with a res_high_po resistor, start-up, power-down, ECO gating of three of four mirror units, VCMI and VBCM |
-| ota1, ota2 | `cells/ota1.spice`, `cells/ota2.spice` | folded cascode with pfet_01v8_lvt pair, Monticelli class-AB output, Miller compensation with nulling resistors, switched-capacitor CMFB, reset switches |
+| bias | `cells/bias.spice` | constant-gm reference with a res_high_po resistor, start-up, power-down, ECO gating of three of four mirror units, VCMI follower with a 48 uA sink, VBCM |
+| ota1, ota2 | `cells/ota1.spice`, `cells/ota2.spice` | folded cascode with pfet_01v8_lvt pair, Monticelli class-AB output, Miller compensation with nulling resistors, switched-capacitor CMFB with 100 fF sense and refresh capacitors, reset switches |
 | sc1 | `cells/sc1.spice` | Cs1 = 2.5 pF and Ci1 = 5 pF per side (cap_mim_m3_1), bottom-plate sampling, tri-level DAC switches |
-| sc2 | `cells/sc2.spice` | Cs2 = 0.5 pF and Ci2 = 1 pF per side |
+| sc2 | `cells/sc2.spice` | Cs2 = 0.5 pF and Ci2 = 1 pF per side, half-width dummy switches on the top plates and summing nodes |
 | adder | `cells/adder.spice` | passive capacitive sum u : x1 : x2 : threshold = 200 : 305.6 : 377.6 : 50 fF |
 | comparator | `cells/comparator.spice` | StrongARM with an SR latch cleared while EN is low |
-| dacdrv | `cells/dacdrv.spice` | break-before-make decode of UP and DN into the DAC switch gates |
-| clkgen | `cells/clkgen.spice` | non-overlapping phases with early copies, comparator strobe, all held while EN is low |
-| wake | `cells/wake.spice` | gated four-clock counter that holds RST after EN rises |
-| int1, int2, waltz | `top/*.spice` | plain levels with estimated wire loads, included by the benches |
+| dacdrv | `cells/dacdrv.spice` | break-before-make decode of UP and DN into the DAC switch gates, own drivers |
+| clkgen | `cells/clkgen.spice` | non-overlapping phases with early copies from RC delay stages, own drivers, comparator strobe held until READY, all held while EN is low |
+| wake | `cells/wake.spice` | gated four-clock counter that holds RST after EN rises and raises READY at its second stage |
+| int1 | `top/int1.spice` | ota1 and sc1, drawn as one cell |
+| int2, waltz | `top/*.spice` | plain levels with estimated wire loads, included by the benches |
+
+## Layout
+
+ota1, sc1 and int1 are drawn by the Magic scripts in `layout/`, one a cell, from the kit's device
+generators. Each script reads the device sizes from the cell's SPICE file when it runs, places the devices
+and draws explicit wires, so a change of size is taken up by running it again. `make layout` builds them
+into `build/layout/`, and `make plots` draws `doc/int1_layout.png` from the built int1.
+
+![int1](doc/int1_layout.png)
+
+| Cell | Floorplan |
+|---|---|
+| ota1 | input pair as a common-centroid quad (ABBA over BAAB) with a dummy at each end in one n-well tied to TAIL; folding sinks, cascodes, top sources and class-AB devices as mirrored halves; Miller capacitors and nulling resistors beside the output devices; CMFB capacitors and switches at the far end; PMOS bodies on VDD, TAIL, AP, AN and RP in wells of their own; phase lines in their own lanes with supply tracks between them and the signal lanes |
+| sc1 | Cs1 (4 units a side) and Ci1 (8 units a side) in one array of 625 fF units about a common centre with a ring of 32 dummy units on VSS; top plates on the summing and sampling nodes; switches in one row below the buses; top_p and top_n wells of their own |
+| int1 | sc1 turned a quarter and placed above ota1, with sp, sn, OUTP and OUTN on mirrored metal4 tracks through a 12 um channel |
+
+`signoff run signoff/int1.toml` judges the drawn core: Magic and KLayout DRC, netgen LVS, extraction and
+the row `ota1_pm` on the bench `int1_drawn`, which holds ota1 and sc1 alone with the bias cell's current,
+VCMI and VBCM at each corner and speed (taken from the `ota1_loop` runs and keyed on temperature) and Cs2 as
+kit MIM capacitors. The figures below are from the `signoff run` of `.ci/run` on this release.
+
+| Cell | Area (um2) | DRC (Magic, KLayout) | LVS |
+|---|---|---|---|
+| ota1 | 26392 | 0, 0 | 99 devices, 16 ports match |
+| sc1 | 36112 | 0, 0 | 48 devices, 24 ports match |
+| int1 | 76641 | 0, 0 | 147 devices, 28 ports match |
+
+Wiring capacitance of the extracted int1 (`signoff extract signoff/int1.toml int1`, capacitors summed per
+net) is 366 fF on sp, 369 fF on sn and 547 fF on each output. About 30 fF of each Ci1 unit is Magic's
+count of metal4 over metal3 under the MIM top plate, which the MIM model already holds. The schematic
+estimate that the layout replaces was 25 fF on each summing node and 105 fF on each output. Magic extracts
+one device per finger, so int1 simulates as 444 devices against 147 in the schematic.
+
+Phase margin of the first integrator on the extracted cells, degrees, fast / economy:
+
+| Corner | `ota1_loop` (whole loop bench) | `int1_drawn` (drawn core alone) | `ota1_loop` on the schematic |
+|---|---|---|---|
+| tt | 73.9 / 64.3 | 73.7 / 64.4 | 78.4 / 67.5 |
+| ss_cold | 77.7 / 60.7 | 76.3 / 60.2 | 82.9 / 63.8 |
+| ff_hot | 71.7 / 65.7 | 71.7 / 65.9 | 76.1 / 69.0 |
+
+The two extracted columns come from the `signoff run` of `.ci/run` on this release and lie within 1.5
+degrees of each other. The schematic column is `signoff sim signoff/waltz.toml ota1_loop` at each corner
+before the layout keys were set, with the same cells.
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, and names the run
-that produced it. A `signoff sim` run is `signoff sim signoff/waltz.toml BENCH --corner CORNER`, and a
-`spicerun` run is `tools/spicerun CORNER DECK PARAMS` (the same deck outside the sign-off). Both speeds are
-given as fast / economy. The whole `signoff run` of this release's `.ci/run` gave the same figures for
-every row that it runs at that corner.
+The figures in this section come from the `signoff run` of `.ci/run` on a clean clone of this release
+(SIGNOFF PASS for int1, SIGNOFF OPEN for waltz), unless a row names another run. ota1, sc1 and int1 are
+simulated from their extracted netlists (capacitance only) and every other block from its schematic with
+junction areas and estimated wire loads. Both speeds are given as fast / economy.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| ota1 DC gain (dB) | ≥ 46 | 78.5 / 80.5 | 81.5 / 82.7 | 74.2 / 76.7 | signoff sim ota1_loop |
-| ota1 loop phase margin (deg) | ≥ 55 | 78.0 / 67.2 | 82.5 / 63.5 | 75.6 / 68.6 | signoff sim ota1_loop |
-| ota2 loop phase margin (deg) | ≥ 55 | 78.5 / 68.7 | 83.0 / 64.6 | 76.1 / 70.5 | signoff sim ota2_loop |
-| first integrator settling, full-scale DAC step (ns) | ≤ 75 / ≤ 300 | 38.4 / 89.8 | 40.2 / 126.6 | 44.0 / 68.6 | signoff sim int1_settle |
-| settling of a half-scale input into the zero level (ns) | none | 25.4 / 83.5 | 43.7 / 143.0 | 19.5 / 64.9 | signoff sim int1_settle |
-| bias current after a supply ramp of 1 us and 100 us (uA) | ≥ 1 | 5.87 | 4.09 | 8.13 | signoff sim bias_startup |
-| input offset, one sigma of 30 samples (mV) | reported | 3.07 | 2.88 | 3.21 | signoff sim offset (fast mode) |
-| power-down current at 85 C, stretch (nA) | ≤ 200 | 90.8 / 89.6 | 15.3 / 14.7 | 563 / 562 | signoff sim powerdown |
-
-The whole modulator runs from EN low through EN high to clock 176 with a half-scale DC input
-(`tools/spicerun CORNER benches/modulator.sp eco=E din=0.5`, post script `benches/modulator_post.py`).
-Supply current is averaged from clock 16 to clock 176. Common-mode errors are read 1 ns before a rising
-CLK edge, at the end of phase 2.
-
-| Figure | Limit | tt | ss_cold | ff_hot |
+| Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| bitstream mean, clocks 16 to 175 | 0.48 to 0.52 | 0.500 / 0.488 | 0.500 / 0.500 | 0.500 / 0.500 |
-| wake-up (clocks) | ≤ 8 | 6 / 177 | 12 / 7 | 177 / 177 |
-| supply current (mA) | ≤ 1.6 / ≤ 0.45 at tt | 0.717 / 0.208 | 0.446 / 0.129 | 1.039 / 0.303 |
-| clocks with UP and DN both high | none | 0 / 0 | 0 / 0 | 1 / 0 |
-| ota1 output common-mode error at clock 4, 8, 16 (mV), fast | 10 at clock 8 | -2.8, -3.3, -1.1 | -44.8, -11.5, -2.5 | -1.0, -4.9, -2.9 |
-| ota2 input common-mode error at clock 4, 8, 16 (mV), economy | 10 at clock 8 | 0.0, -9.6, -11.2 | 0.0, -4.4, -5.3 | 0.0, -12.2, -12.1 |
+| ota1 DC gain (dB), extracted | ≥ 46 | 78.6 / 80.5 | 81.7 / 83.0 | 74.0 / 76.5 |
+| ota1 loop phase margin (deg), extracted | ≥ 55 | 73.9 / 64.3 | 77.7 / 60.7 | 71.7 / 65.7 |
+| ota2 loop phase margin (deg) | ≥ 55 | 76.6 / 67.4 | 80.9 / 63.2 | 74.4 / 69.3 |
+| first integrator settling, full-scale DAC step (ns), extracted | ≤ 75 / ≤ 300 | 45.8 / 100.1 | 44.2 / 140.8 | 51.3 / 78.0 |
+| error left at the end of that phase (% of the step) | none | 0.0087 / 0.0003 | 0.031 / 0.0002 | 0.013 / 0.013 |
+| settling of a half-scale input into the zero level (ns) | none | 35.0 / 94.3 | 84.1 / 164.5 | 33.5 / 72.0 |
+| bias current after a supply ramp of 1 us and 100 us (uA) | ≥ 1 | 5.87 | 4.09 | 8.13 |
+| wake-up (clocks) | ≤ 8 | 176 / 176 | 176 / 2 | 177 / 176 |
+| bitstream mean, clocks 16 to 175, din 0.5 | 0.48 to 0.52 | 0.500 / 0.500 | 0.506 / 0.506 | 0.500 / 0.500 |
+| bitstream mean, din -0.5 | -0.52 to -0.48 | -0.500 / -0.494 | | |
+| bitstream mean with mismatch, 3 seeds, fast | 0.48 to 0.52 | 0.494, 0.513, 0.500 | | |
+| supply current (mA) | ≤ 1.6 / ≤ 0.45 | 0.756 / 0.217 | 0.473 / 0.136 | 1.094 / 0.317 |
+| clocks with UP and DN both high, from clock 1 | none | 0 / 0 | 0 / 0 | 0 / 0 |
+| input offset, one sigma of 30 samples (mV), fast | reported | 3.90 | | |
+| power-down current at 85 C, stretch (nA) | ≤ 200 | 103 / 102 | 16.8 / 16.1 | 667 / 665 |
+| area of int1 (um2) | reported | 76641 | | |
 
-The figures above are those of the modulator runs in the whole `signoff run` of this release's `.ci/run`,
-and `tools/spicerun` runs the same deck outside the sign-off. With a negative half-scale input at tt
-that run gave a mean of -0.500 in fast mode and -0.494 in economy, with supply currents of 0.717 and
-0.207 mA.
-Three samples with device mismatch at tt in fast mode gave means of 0.494 to 0.500.
+Settling is timed against the value that the same step reaches in a phase four times longer, run first in
+the same deck, and a step still outside the 0.05% band at the end of its phase reads as the whole phase.
 
-The wake-up row is not met. In economy at tt the ota2 summing nodes settle 11 mV below VCMI. In fast mode
-at ss_cold the ota1 outputs are held 45 mV below VCM during RST, so their common mode is still 11.5 mV off
-at clock 8. At ff_hot the ota2 common mode settles 10 to 12 mV off in both speeds. In one clock of the
-ff_hot fast run both comparators decided high together. The DAC driver then applies the zero level, so the
-references are not shorted, and the count is printed for that reason.
+## Wake-up
 
-The ff_hot power-down current misses the stretch limit. It is leakage of the low-threshold switches and
-logic at 85 C, and it is listed in `signoff/pending`.
+The whole modulator runs from EN low through EN high to clock 176 (`benches/modulator.sp`, figures from
+`benches/modulator_post.py`). Common modes are read 1 ns before a rising CLK edge, at the end of phase 2,
+and the static value is their mean over the last 8 clocks. Wake-up is the first clock from which the bias
+is within 2% of its final value and the four common modes within 10 mV, up to the end of the run.
+
+Common-mode errors in mV at clock 8 / static, extracted core, from the `.ci/run` above:
+
+| Case | ota1 input | ota1 output | ota2 input | ota2 output | Wake-up |
+|---|---|---|---|---|---|
+| tt, fast | 3.7 / 0.0 | -2.5 / -6.7 | 8.0 / 6.2 | 2.3 / 2.3 | 176 |
+| tt, economy | 4.4 / 0.4 | 0.3 / -3.3 | 5.2 / 2.5 | 0.7 / 0.4 | 176 |
+| ss_cold, fast | -3.7 / 0.3 | -5.5 / -2.2 | -1.7 / 1.9 | 7.6 / 7.6 | 176 |
+| ss_cold, economy | -2.9 / 0.2 | -2.5 / 0.1 | -3.3 / -0.5 | 7.2 / 7.2 | 2 |
+| ff_hot, fast | 5.2 / 0.2 | -4.5 / -8.7 | 11.7 / 9.1 | -4.6 / -4.5 | 177 |
+| ff_hot, economy | 5.8 / 0.2 | 1.4 / -2.8 | 5.0 / 2.2 | -8.2 / -8.0 | 176 |
+
+The wake-up row is not met on the extracted core. Every common mode is within 12 mV from clock 5 on, but
+on the drawn cells the common modes carry a ripple of about 5 mV that follows the decisions, and one of
+them crosses 10 mV somewhere in the run in five of the six cases. The same cells as schematics met the
+row in runs of 40 clocks (`tools/spicerun CORNER` on a 40-clock copy of the deck, before the logic was
+replaced): every common mode within 8.3 mV at clock 8 at tt, ss_cold and ff_hot in both speeds.
+`doc/failures.md` keeps the three attempts, and the row stands in `signoff/pending`.
+
+The first decision now waits for READY. In every run of the `.ci/run` no clock had UP and DN high
+together, counted from clock 1. Two runs outside CI with EN rising 2 ns before a CLK edge
+(`tools/spicerun CORNER benches/modulator.sp eco=0 din=0.5 enable_ns=485.8`, schematic core) gave no such
+clock at ss_cold and at ff_hot, with wake-up counts of 7 and 2.
+
+## Crossings
+
+`make crossings` (`tools/crossings`) runs each block's shortest bench with `tools/spicerun`, on the
+schematic cells, at the crossings that the sign-off corners leave out: ss_hot (ss, 1.62 V, 85 C),
+ff_hot_lowv (ff, 1.62 V, 85 C), ss_cold_rlow (ss, 1.62 V, -40 C, low R and C), tt_rchigh and tt_rclow
+(tt with high and with low R and C) and ff_rchigh (ff, 1.98 V, 85 C, high R and C), and ss_cold. Its
+last run on this release gave:
+
+| Crossing | ota1 PM (deg) | ota2 PM (deg) | settling (ns) | bias (uA) | minimum phase gap (ns) | worst Cs1 switch (Ohm) |
+|---|---|---|---|---|---|---|
+| ss_cold | 82.9 / 63.8 | 80.9 / 63.2 | 38.7 / 125.2 | 4.09 | 6.87 | 781 |
+| ss_hot | 84.4 / 68.3 | 81.9 / 67.1 | 40.2 / 110.7 | 5.74 | 5.76 | 411 |
+| ff_hot_lowv | 76.8 / 67.2 | 75.3 / 67.8 | 35.3 / 76.0 | 7.80 | 3.36 | 249 |
+| ss_cold_rlow | 76.2 / 61.4 | 75.1 / 60.7 | 29.7 / 93.4 | 5.74 | 4.46 | 781 |
+| tt_rchigh | 81.5 / 69.5 | 79.5 / 69.2 | 33.1 / 85.3 | 5.06 | 5.23 | 237 |
+| tt_rclow | 75.0 / 65.4 | 73.5 / 65.2 | 34.0 / 71.3 | 7.08 | 3.34 | 237 |
+| ff_rchigh | 83.2 / 73.5 | 81.2 / 73.5 | 35.8 / 80.8 | 5.81 | 5.11 | 165 |
+
+Every row and the logic check (no wrong decision, strobe after one complete phase pair) hold there. The
+whole modulator at the two hot low-supply crossings, schematic core:
+
+| Crossing | mean | wake-up | ota2 input, static (mV) | ota2 output, static (mV) |
+|---|---|---|---|---|
+| ss_hot | 0.500 / 0.500 | 177 / 177 | 6.4 / 2.1 | 14.6 / 10.8 |
+| ff_hot_lowv | 0.500 / 0.500 | 177 / 2 | 13.0 / 5.9 | -4.2 / -8.0 |
+
+These two cases miss the wake-up criterion on the schematic too. At ss_hot the ota2 output common mode
+sits 11 to 15 mV high (static CMFB error), and at ff_hot_lowv in fast mode the ota2 input sits 13 mV high,
+which follows the ota1 output error of -10 mV through Cs2. Both stand as a listed case in `signoff/pending`.
+
+## Mismatch
+
+`make mismatch` (`tools/mismatch`) runs with device mismatch and fixed seeds 1 to 30 (or 1 to 10). Its
+run on this release gave, for the comparator offset, the `benches/comparator_offset.sp` ramp (30 seeds),
+and for the static common mode, `benches/ota_dc.sp` twenty clocks after reset (10 seeds):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| comparator offset, sigma (mV) | 6.15 | 6.09 | |
+| ota1 output common mode, mean and sigma (mV) | | -5.0, 10.8 | -9.1, 9.9 |
+| ota2 output common mode, mean and sigma (mV) | | 1.1, 17.1 | -10.1, 18.0 |
+| ota2 input common mode, mean and sigma (mV) | | 1.7, 2.7 | -8.4, 9.6 |
+
+At the comparator input the quantizer threshold is 96 mV (the 50 fF threshold capacitor swinging 0.9 V
+against the 933 fF of each adder side), so three sigma of offset moves a threshold by 19% of its value.
+The common-mode spread is the weak point: the static error of the switched-capacitor CMFB equals the
+offset between each OTA's control device and the VBCM replica in the bias cell, so mismatch alone
+gives 10 to 18 mV of sigma, against the 10 mV of the wake-up criterion. The three wake-up runs with
+mismatch were not made, and this stands as a listed case in `signoff/pending`.
+
+## Simulation cost
+
+Whole-modulator runs at tt, fast mode, half scale, six at a time on 8 cores, each timed by its own user
+CPU time (`tools/spicerun tt` on copies of the deck):
+
+| Run | CPU (s) | Against the first cut | Decisions, clocks 1 to 80 | Common modes at clocks 4, 8, 16 |
+|---|---|---|---|---|
+| first cut, its own deck and cells | 1401 | 1 | reference pattern | |
+| this release's cells, first cut's step (tclk/200) | 492 | 0.35 | same pattern | |
+| as above, maximum step tclk/50 | 416 | 0.30 | wrong from clock 29, 4 clocks both high | |
+| maximum step tclk/50 with fine steps through each strobe (the deck as released) | 437 | 0.31 | same as tclk/200 | within 0.7 mV of tclk/200 |
+| as released, default relative tolerance | 551 | 0.39 | same | within 0.5 mV of the 0.2% run |
+| as released, extracted core | 643 | 0.46 | same pattern | |
+
+The logic fell from 698 to 288 MOS (1106 to 700 in the whole netlist): clkgen 352 to 78, dacdrv 176 to
+80, wake 170 to 130. The extracted-core run was timed beside five other runs of the same kind but after the
+first cut's run had ended, and it misses the 0.4 of the first cut that the plan asks, because Magic
+extracts one device per finger (444 devices in int1 against 147). A finger-merged extraction is not
+written, and the figure stands in `signoff/pending`. In economy the maximum step is the same 3.9 ns,
+because a step of 15.6 ns (tclk/50 of the economy clock) set UP and DN together at clock 30 of a tt run.
 
 ## Design-review records
 
-The review of the plan is kept in `doc/design_review.rst`. The runs that its serious findings call for
-gave these figures.
+The reviews of the plan are kept in `doc/design_review.rst`. The switch and amplifier tables below are
+from the first cut's `make switches` and `make amplifiers` and were not rerun at the sign-off corners on
+this release; the crossings table above reruns both benches on the present cells.
 
 Switch on-resistance (R1), worst case over 0.45 to 1.35 V, from `make switches`, which runs
 `benches/switch_ron.sp` at each corner and crossing:
@@ -139,44 +270,34 @@ The ota1 output current stays within a factor of 2 of tt at every corner (0.51 a
 Adder weights (R7), from `make adder` at tt: x1 1.528, x2 1.888 and threshold 0.501 relative to u, against
 a1/k1 = 1.528, a2/(k1 k2) = 1.888 and 1/2. The lower adder gives -0.501 for its threshold.
 
-Settling and stability at the corners that bound them (R5): `signoff sim signoff/waltz.toml int1_settle
---corner ss_cold` gave 40.2 ns in fast mode and 126.6 ns in economy, and `signoff sim signoff/waltz.toml
-ota1_loop --corner ff_hot` gave 75.6 and 68.6 degrees.
-
-Run times (R6), for one run of one corner:
+Run times (R6, R14), from the `signoff run` of `.ci/run` on this release, eight simulations side by side,
+read from the times of each run's deck and log files:
 
 | Bench | Runs in a whole `signoff run` | Minutes per run |
 |---|---|---|
-| ota1_loop | 6 | under 0.1 |
-| ota2_loop | 6 | under 0.1 |
-| int1_settle | 6 | 1.8 to 2.0 |
-| bias_startup | 6 | under 0.1 |
-| modulator | 11 | 30.1 to 34.5 |
-| powerdown | 3 | 1.4 to 1.6 |
-| offset | 30 | under 0.1 |
-
-These times come from the `.ci/run` of this release on a clean clone, with eight simulations side by side
-on 8 cores. A modulator run alone or beside one other took 17 to 19 minutes with `tools/spicerun`. The
-modulator bench is allowed 60 minutes, so that eight runs sharing the memory bandwidth stay clear of the
-time-out.
+| modulator | 11 | 12.8 to 19.2 |
+| int1_settle | 6 | 2.1 to 2.4 |
+| powerdown | 3 | 1.3 to 1.5 |
+| ota1_loop, ota2_loop, bias_startup, offset | 48 | not timed one by one |
 
 ## Departures from the plan
 
-- The amplifiers run below the planned currents (ota1 tail 116 uA at tt, fast mode, printed by `signoff sim
-  ota1_loop`, and output stage 87 uA a side at tt from `make amplifiers`), since the phase margins and the
-  settling limits are met with them. The modulator draws 0.72 mA in fast mode at tt (modulator bench in
-  the `.ci/run` of this release), against the 1.0 mA of the plan's budget.
-- The loop benches close the CMFB control node through 1 GOhm instead of 1 TOhm. At 85 C a few pA of
-  junction leakage on that node, times 1 TOhm, pulled the output common mode to the rail. The node carries
-  common mode only, so the differential loop gain is unchanged. The summing nodes keep their 1 TOhm
-  closures, and the printed input common mode shows their leakage (-156 mV at ff_hot, from `signoff sim
-  ota1_loop --corner ff_hot`).
+- The amplifiers run below the planned currents, since the phase margins and the settling limits are met
+  with them. The modulator draws 0.76 mA in fast mode at tt against the 1.0 mA of the plan's budget.
+- The loop benches close the CMFB control node through 1 GOhm instead of 1 TOhm, because at 85 C a few pA
+  of junction leakage on that node, times 1 TOhm, pulled the output common mode to the rail. The node
+  carries common mode only. The summing nodes keep their 1 TOhm closures, and the printed input common
+  mode shows their leakage (-159 mV at ff_hot in `ota1_loop`). The loop benches set gmin to 1e-15 S.
 - The offset bench closes its follower loop through 1 MOhm, for the same reason.
-- The loop benches set gmin to 1e-15 S, because the default 1 pS across each off switch is as large as
-  the 1 TOhm closure.
-- Every deck that holds a comparator uses Gear integration, as `doc/failures.md` explains. The modulator
-  deck also loosens the relative tolerance to 0.2% to shorten its run. Its effect on the mean has not been
-  measured against a run at the default tolerance.
+- The strobe is enabled from the wake counter's second stage, so the first decision comes 1.75 clocks
+  after EN rather than at once.
+- The modulator deck keeps a relative tolerance of 0.2%. Against the default it gave the same decisions
+  over 80 clocks and common modes within 0.5 mV at tt, for 21% less CPU (table above).
+- The decks that hold a comparator use Gear integration and fine steps where the latch decides
+  (`doc/failures.md`). The comparator offset bench sets a charge tolerance of 1e-16 C instead, which in the
+  whole modulator cost more than the fine-step source.
+- The ota2 static common-mode error is not within the plan's 5 mV budget: it is 7.6 mV at ss_cold and
+  -8.0 mV at ff_hot economy on the extracted core, and 14.6 mV at the ss_hot crossing on the schematic.
 
 ## Sign-off and tests
 
@@ -187,20 +308,26 @@ with its reason.
 
 | Command | Does |
 |---|---|
-| `make test` | unit tests of the modulator post script, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the layout, unit tests of the modulator post script, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | builds ota1, sc1 and int1 from their Magic scripts into `build/layout/` |
+| `make plots` | draws `doc/int1_layout.png` from the built int1 |
+| `make crossings`, `make mismatch` | the crossing and mismatch runs of the tables above, `JOBS` at a time |
 | `make run` | the whole modulator at tt, fast mode, half scale, with its figures |
 | `make review` | the switch, amplifier, adder and logic benches at the corners and crossings |
 | `.ci/run` | what CI runs on a clean clone: installs what is missing, then `make test` |
 
-The tools are ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`.
-A whole `.ci/run` on a clean clone took 64 minutes (3836 s) on 8 cores, almost all of it in the 11
-whole-modulator transients, and ended with SIGNOFF OPEN. That is twice the 30 minutes that CI aims at, and
-it is not brought down yet. The planted fault took 6 s of it.
+The tools are ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with
+NumPy and pytest, and `signoff`. The last `.ci/run`, on a clean clone of this release with an empty HOME
+and eight cores, took 30.8 minutes (1848 s) of wall time and 188 CPU-minutes (user plus system time of
+every process it ran), and ended with SIGNOFF PASS for int1 and SIGNOFF OPEN for waltz. At about 188
+CPU-minutes it fits CI's 120 minutes on a 2-core machine with little room to spare.
 
-One planted fault is in `tests/faults/`, and `signoff run` applies it to a copy of the project. In
+Two planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
-line, so the reference stays in its zero-current state (0.46 pA after a 1 us ramp at tt, from `tools/spicerun
-tt benches/bias_startup.sp ramp_us=1` on the patched copy), and the bias_startup row must fail. The fault that
-moves a model figure, the layout fault and the logic fault are not written yet and stand in `signoff/pending`.
+line, so the reference stays in its zero-current state, and the bias_startup row must fail. In
+`sc1_last_column_unwired.patch` the plate-wiring loop of the sc1 script stops one column short, so two Ci1
+units are left unconnected, and LVS of sc1 and int1 must fail (`signoff run signoff/int1.toml`). Both were
+caught in the last `.ci/run`. The fault that moves a model figure and the logic fault are not written yet
+and stand in `signoff/pending`.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures.md`.
