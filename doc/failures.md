@@ -125,3 +125,23 @@ of zero at tt without mismatch. With the default charge tolerance ngspice steps 
 regeneration, so the latch settles the way the Newton iteration falls. A charge tolerance of 1e-16 C (or a
 relative tolerance of 1e-4) gives one clean transition at 0.2 mV. The comparator offset bench uses it, and
 so do the decks that hold a comparator.
+
+## Leakage of the new logic drivers
+
+The first sized drivers of clkgen, dacdrv and wake used pfet_01v8, and the EN-low current of `logic_check`
+at ff_hot rose from 0.23 uA to 11.9 uA, about 60 nA per um of off PMOS at 85 C. The drivers now use
+pfet_01v8_hvt, as the kit's own gates do, which brought it back to 0.23 uA.
+
+## Comparator steps once the delay chains went
+
+With the clkdlybuf4s50 chains gone, fewer time points fell near the strobe, and `logic_check` gave 19
+wrong decisions at ss_cold. The latch regenerates in about 50 ps, so a Gear step over 0.15 ns can settle it
+the wrong way. `logic_check` now steps at tclk/2000, and the modulator deck places breakpoints every 0.5 ns
+for 10 ns after each falling CLK edge. Without them a maximum step of tclk/50 in the modulator gave wrong
+decisions from clock 29 and four clocks with UP and DN both high.
+
+## Vias on the MIM units of sc1
+
+A via4 placed straight on a MIM top plate or bottom-plate strip was refused by Magic, because those are
+contacts inside the generated device. The two units of each column are now bridged on metal4 and the via4
+sits in the gap between them.
