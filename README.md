@@ -317,10 +317,12 @@ with its reason.
 | `.ci/run` | what CI runs on a clean clone: installs what is missing, then `make test` |
 
 The tools are ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with
-NumPy and pytest, and `signoff`. The last `.ci/run`, on a clean clone of this release with an empty HOME
-and eight cores, took 30.8 minutes (1848 s) of wall time and 188 CPU-minutes (user plus system time of
-every process it ran), and ended with SIGNOFF PASS for int1 and SIGNOFF OPEN for waltz. At about 188
-CPU-minutes it fits CI's 120 minutes on a 2-core machine with little room to spare.
+NumPy and pytest, and `signoff`. The last `.ci/run`, on a clean clone of this release (commit before the
+failure notes) with an empty HOME and eight cores, took 34.5 minutes (2067 s) of wall time and 215.5
+CPU-minutes (user plus system time of every process it ran), and ended with SIGNOFF PASS for int1 and
+SIGNOFF OPEN for waltz. An earlier clean run of the same circuit took 1848 s and 188 CPU-minutes. At
+215.5 CPU-minutes the run is over the 200 that CI aims at, and would take about 108 minutes on a 2-core
+machine, just inside its 120.
 
 Two planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
