@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot ff_hot_lowv ss_cold_rlow
 JOBS ?= 4
 
-.PHONY: setup run test unit signoff pending layout plots review switches amplifiers adder logic crossings mismatch lock clean
+.PHONY: setup run test unit signoff pending layout merged plots review switches amplifiers adder logic crossings mismatch lock clean
 
 setup:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
@@ -25,7 +25,7 @@ run: setup
 	RUNDIR=$(RUNS) tools/spicerun tt benches/modulator.sp eco=0 din=0.5
 	$(PYTHON) benches/modulator_post.py $(RUNS)/modulator/tt_eco0_din0.5
 
-test: setup layout unit signoff pending
+test: setup layout merged unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -48,6 +48,17 @@ $(LAYOUT)/%.gds:
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -n 20 $*.log >&2; exit 1; }
 	test -s $@
+
+# Magic's flat netlists of the drawn cells, and a copy of each with its fingers merged
+# (m=N), which waltz.toml simulates under its extracted key
+MERGED := build/merged
+DRAWN := ota1 sc1 int1
+merged: $(foreach c,$(DRAWN),$(MERGED)/$(c).spice)
+
+$(MERGED)/%.spice: $(LAYOUT)/int1.gds tools/merge_fingers.py
+	signoff extract signoff/int1.toml $*
+	mkdir -p $(MERGED)
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # picture of the drawn core for the README
 plots: $(LAYOUT)/int1.gds

@@ -92,26 +92,33 @@ Wiring capacitance of the extracted int1 (`signoff extract signoff/int1.toml int
 net) is 366 fF on sp, 369 fF on sn and 547 fF on each output. About 30 fF of each Ci1 unit is Magic's
 count of metal4 over metal3 under the MIM top plate, which the MIM model already holds. The schematic
 estimate that the layout replaces was 25 fF on each summing node and 105 fF on each output. Magic extracts
-one device per finger, so int1 simulates as 444 devices against 147 in the schematic.
+one device per finger, 444 devices in int1 against 147 in the schematic; the finger-merged copy that
+the modulator runs simulate holds 147 again (Simulation cost).
 
-Phase margin of the first integrator on the extracted cells, degrees, fast / economy:
+The four rows of `waltz` that read the drawn cells, extracted against schematic, fast / economy. The
+extracted columns are the `signoff run` of `.ci/run` on this release (finger-merged netlist, see
+Simulation cost); `int1_drawn` is from the same run of `signoff/int1.toml` (Magic's netlist); the
+schematic columns are `tools/spicerun CORNER benches/ota1_loop.sp` and `benches/int1_settle.sp` with
+`eco=0` and `eco=1` on the same cells, outside CI, where int1 carries no wire load:
 
-| Corner | `ota1_loop` (whole loop bench) | `int1_drawn` (drawn core alone) | `ota1_loop` on the schematic |
-|---|---|---|---|
-| tt | 73.9 / 64.3 | 73.7 / 64.4 | 78.4 / 67.5 |
-| ss_cold | 77.7 / 60.7 | 76.3 / 60.2 | 82.9 / 63.8 |
-| ff_hot | 71.7 / 65.7 | 71.7 / 65.9 | 76.1 / 69.0 |
+| Corner | ota1 gain (dB), extracted | schematic | ota1 PM (deg), extracted | `int1_drawn` | schematic | settling (ns), extracted | schematic |
+|---|---|---|---|---|---|---|---|
+| tt | 78.6 / 80.5 | 78.6 / 80.5 | 73.9 / 64.3 | 73.7 / 64.4 | 78.4 / 67.5 | 45.8 / 100.1 | 36.8 / 84.2 |
+| ss_cold | 81.7 / 83.0 | 81.5 / 82.7 | 77.7 / 60.7 | 76.3 / 60.2 | 82.9 / 63.8 | 44.2 / 140.8 | 38.7 / 125.2 |
+| ff_hot | 74.0 / 76.5 | 74.2 / 76.7 | 71.7 / 65.7 | 71.7 / 65.9 | 76.1 / 69.0 | 51.3 / 78.0 | 42.6 / 64.9 |
 
-The two extracted columns come from the `signoff run` of `.ci/run` on this release and lie within 1.5
-degrees of each other. The schematic column is `signoff sim signoff/waltz.toml ota1_loop` at each corner
-before the layout keys were set, with the same cells.
+The drawn wiring costs 3 to 5 degrees of phase margin and 6 to 16 ns of settling; the gain does not move.
+`ota1_loop` and `int1_drawn` on the extracted cells lie within 1.5 degrees of each other. The status column
+of signoff's table reads "met on the schematic" for these rows, because each of their benches also holds
+cells that are not drawn (the bias cell and the next stage in both, and the logic and comparators in
+`int1_settle`); ota1 and sc1 in them are the extracted netlists.
 
 ## Results
 
 The figures in this section come from the `signoff run` of `.ci/run` on a clean clone of this release
 (SIGNOFF PASS for int1, SIGNOFF OPEN for waltz), unless a row names another run. ota1, sc1 and int1 are
-simulated from their extracted netlists (capacitance only) and every other block from its schematic with
-junction areas and estimated wire loads. Both speeds are given as fast / economy.
+simulated from their extracted netlists (Magic's, capacitance only, with fingers merged) and every other
+block from its schematic with junction areas and estimated wire loads. Both speeds are given as fast / economy.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -212,13 +219,26 @@ At the comparator input the quantizer threshold is 96 mV (the 50 fF threshold ca
 against the 933 fF of each adder side), so three sigma of offset moves a threshold by 19% of its value.
 The common-mode spread is the weak point: the static error of the switched-capacitor CMFB equals the
 offset between each OTA's control device and the VBCM replica in the bias cell, so mismatch alone
-gives 10 to 18 mV of sigma, against the 10 mV of the wake-up criterion. The three wake-up runs with
-mismatch were not made, and this stands as a listed case in `signoff/pending`.
+gives 10 to 18 mV of sigma, against the 10 mV of the wake-up criterion.
+
+The whole modulator with mismatch, schematic core, at ff_hot (the corner with the largest common-mode
+means above), fast mode, half scale, 176 clocks, from `SETS=wake make mismatch` (`tools/mismatch`, seeds
+1 to 3):
+
+| Seed | mean | wake-up (clocks) | ota1 output, static (mV) | ota2 input, static (mV) | ota2 output, static (mV) |
+|---|---|---|---|---|---|
+| 1 | 0.500 | 177 (missed) | -3.2 | 4.7 | -26.5 |
+| 2 | 0.500 | 177 (missed) | -16.5 | 16.8 | -2.9 |
+| 3 | 0.500 | 6 | -4.3 | 5.2 | -0.1 |
+
+Two of the three seeds miss the wake-up criterion, each on a static common-mode error of 16 to 27 mV that
+the spread above predicts; the bitstream mean is unmoved and `both_high` is 0 in all three. This stands as
+a listed case in `signoff/pending`.
 
 ## Simulation cost
 
 Whole-modulator runs at tt, fast mode, half scale, six at a time on 8 cores, each timed by its own user
-CPU time (`tools/spicerun tt` on copies of the deck):
+CPU time (`tools/spicerun tt` on copies of the deck). The first table is an earlier set of six:
 
 | Run | CPU (s) | Against the first cut | Decisions, clocks 1 to 80 | Common modes at clocks 4, 8, 16 |
 |---|---|---|---|---|
@@ -227,20 +247,52 @@ CPU time (`tools/spicerun tt` on copies of the deck):
 | as above, maximum step tclk/50 | 416 | 0.30 | wrong from clock 29, 4 clocks both high | |
 | maximum step tclk/50 with fine steps through each strobe (the deck as released) | 437 | 0.31 | same as tclk/200 | within 0.7 mV of tclk/200 |
 | as released, default relative tolerance | 551 | 0.39 | same | within 0.5 mV of the 0.2% run |
-| as released, extracted core | 643 | 0.46 | same pattern | |
+
+The drawn core was timed in a second set of six started together, two of them the first cut:
+
+| Run | CPU (s) | Against the first cut (mean of two) | Decisions, clocks 1 to 176 | Common modes at clocks 4, 8, 16 and the end |
+|---|---|---|---|---|
+| first cut, its own deck and cells, two runs | 1331, 1344 | 1 | | |
+| as released, schematic int1 (147 devices) | 433 | 0.32 | | |
+| as released, Magic's extracted int1 (444 devices) | 663 | 0.50 | reference for the next row | reference for the next row |
+| as released, finger-merged extracted int1 (147 devices), two runs | 430, 431 | 0.32 | the same at every clock | within 0.14 mV |
+
+Magic extracts one device per finger, so int1 holds 376 MOS against 111 in the schematic (the tail
+source of ota1 alone is 40). `make merged` takes Magic's netlist of each drawn cell from `signoff extract`
+and writes a copy with each device's fingers as one instance with m equal to their count
+(`tools/merge_fingers.py`): same model, width, length, gate and body and the same two diffusion nets, with
+the mean of their drain and source areas and perimeters, so each net keeps the junction of its own
+fingers. Devices with every terminal on one net and MIM dummies with both plates on VSS are left out;
+every wiring capacitor is kept. `signoff/waltz.toml` simulates this copy under the `extracted` key of
+ota1, sc1 and int1; `signoff/int1.toml` keeps Magic's own netlist, so `int1_drawn` runs on it. At tt the
+two give the same `ota1_loop` gain and phase margin to 0.001 dB and degree and the same `int1_settle`
+times to 0.01 ns (`signoff sim` of each, outside CI). `tests/test_merge_fingers.py` holds the merge rules
+and a kit simulation of three fingers against their merged instance.
+
+Phase timing before and after the logic was cut, from `benches/logic_check.sp` at the fast clock
+(`tools/spicerun CORNER benches/logic_check.sp tclk_ns=195.3125`, the first cut's deck and cells for the
+first cut, `make logic` for this release; both outside CI):
+
+| Corner | shortest non-overlap gap (ns), first cut / this release | strobe margin (ns) | wrong decisions | P1 rise / P2 rise (ns), this release |
+|---|---|---|---|---|
+| tt | 2.94 / 4.22 | 0.44 / 0.43 | 0 / 0 | 0.96 / 0.80 |
+| ss_cold | 4.81 / 6.87 | 0.82 / 0.79 | 1 / 0 | 1.53 / 1.27 |
+| ff_hot | 2.18 / 3.18 | 0.30 / 0.30 | 0 / 0 | 0.85 / 0.70 |
+| ss_hot | 4.55 / 5.76 | 0.67 / 0.65 | 0 / 0 | 1.26 / 1.05 |
+
+Every gap is longer than the first cut's, at ss_cold by 2.1 ns. The first cut's deck printed no edge
+times, so only this release's are given; `make logic` prints the rise and fall of every phase, strobe,
+reset and DAC line.
 
 The logic fell from 698 to 288 MOS (1106 to 700 in the whole netlist): clkgen 352 to 78, dacdrv 176 to
-80, wake 170 to 130. The extracted-core run was timed beside five other runs of the same kind but after the
-first cut's run had ended, and it misses the 0.4 of the first cut that the plan asks, because Magic
-extracts one device per finger (444 devices in int1 against 147). A finger-merged extraction is not
-written, and the figure stands in `signoff/pending`. In economy the maximum step is the same 3.9 ns,
-because a step of 15.6 ns (tclk/50 of the economy clock) set UP and DN together at clock 30 of a tt run.
+80, wake 170 to 130. In economy the maximum step is the same 3.9 ns, because a step of 15.6 ns (tclk/50
+of the economy clock) set UP and DN together at clock 30 of a tt run.
 
 ## Design-review records
 
 The reviews of the plan are kept in `doc/design_review.rst`. The switch and amplifier tables below are
-from the first cut's `make switches` and `make amplifiers` and were not rerun at the sign-off corners on
-this release; the crossings table above reruns both benches on the present cells.
+from `make switches` and `make amplifiers` run on this release's cells (schematic, outside CI). The switch
+figures are the first cut's to the ohm, as no switch was resized.
 
 Switch on-resistance (R1), worst case over 0.45 to 1.35 V, from `make switches`, which runs
 `benches/switch_ron.sp` at each corner and crossing:
@@ -258,12 +310,12 @@ reset and averages the last clock:
 
 | Corner | ota1 output quiescent (uA) | ota1 floating devices' Vds (V) | ota2 output quiescent (uA) | ota2 floating devices' Vds (V) |
 |---|---|---|---|---|
-| tt | 86.9 | 0.61 | 29.9 | 0.61 |
-| ss_cold | 44.3 | 0.27 | 15.1 | 0.27 |
-| ff_hot | 134 | 0.92 | 46.9 | 0.92 |
-| ss_hot | 77.1 | 0.45 | 25.9 | 0.47 |
-| ff_hot_lowv | 114 | 0.59 | 39.8 | 0.60 |
-| ss_cold_rlow | 54.1 | 0.25 | 18.7 | 0.25 |
+| tt | 87.1 | 0.61 | 30.0 | 0.61 |
+| ss_cold | 44.5 | 0.27 | 15.1 | 0.27 |
+| ff_hot | 134 | 0.92 | 47.1 | 0.92 |
+| ss_hot | 77.7 | 0.45 | 26.0 | 0.46 |
+| ff_hot_lowv | 114 | 0.59 | 40.1 | 0.59 |
+| ss_cold_rlow | 54.5 | 0.24 | 18.8 | 0.25 |
 
 The ota1 output current stays within a factor of 2 of tt at every corner (0.51 at ss_cold).
 
@@ -308,10 +360,11 @@ with its reason.
 
 | Command | Does |
 |---|---|
-| `make test` | the layout, unit tests of the modulator post script, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the layout and its finger-merged netlists, unit tests of the modulator post script and of the finger merge, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | builds ota1, sc1 and int1 from their Magic scripts into `build/layout/` |
+| `make merged` | Magic's netlists of ota1, sc1 and int1 from `signoff extract`, and their finger-merged copies in `build/merged/` |
 | `make plots` | draws `doc/int1_layout.png` from the built int1 |
-| `make crossings`, `make mismatch` | the crossing and mismatch runs of the tables above, `JOBS` at a time |
+| `make crossings`, `make mismatch` | the crossing and mismatch runs of the tables above, `JOBS` at a time (`SETS` picks some of the mismatch runs) |
 | `make run` | the whole modulator at tt, fast mode, half scale, with its figures |
 | `make review` | the switch, amplifier, adder and logic benches at the corners and crossings |
 | `.ci/run` | what CI runs on a clean clone: installs what is missing, then `make test` |
