@@ -119,7 +119,7 @@ model and decimator) were reviewed again against the specification.
      - Phase, DAC and reset drivers as the project's own sized inverters, fewer and slower delay stages,
        and a maximum step no finer than the decisions and common modes need. The drawn cells are
        simulated from a copy of Magic's netlist with each device's fingers merged into one instance
-       (``tools/merge_fingers.py``, m equal to the finger count), 147 devices in int1 against Magic's 444.
+       (``tools/merge_fingers.py``, m and the kit's mismatch factor mult equal to the finger count), 147 devices in int1 against Magic's 444.
      - The side-by-side timing and the CI run-time table in the README; ``tests/test_merge_fingers.py``.
    * - R15
      - A fixed bench bias current puts ss_cold economy at about twice its real current.

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
@@ -27,7 +28,8 @@ def test_fingers_become_one_instance_with_their_diffusion():
     assert len(pfets) == 1 and stats["mos_in"] == 5 and stats["mos_out"] == 2
     words = pfets[0].split()
     p = params(pfets[0])
-    assert p["m"] == "3" and p["w"] == "6" and p["l"] == "1"
+    # m copies the finger; mult tells the kit's mismatch term that the instance is three fingers' area
+    assert p["m"] == "3" and p["mult"] == "3" and p["w"] == "6" and p["l"] == "1"
     area = {words[1]: float(p["ad"]) * 3, words[3]: float(p["as"]) * 3}
     assert area["D"] == pytest.approx(0.87 + 0.87 + 0.87)
     assert area["VDD"] == pytest.approx(1.74 + 1.74 + 0.87)
@@ -53,33 +55,56 @@ def test_an_instance_already_multiplied_fails():
                              "X0 D G 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n", ".ends a\n"])
 
 
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+MERGE = os.path.join(os.path.dirname(__file__), "..", "tools", "merge_fingers.py")
+
+
+def supply_current(tmp_path, netlist, seed=None):
+    """Current of the case's pfet from VDD, gate at 0.4 V, drain held at 0.6 V; mismatch on with a seed."""
+    assert os.path.isdir(KIT), "no sky130A models under PDK_ROOT"
+    lines = ["* supply current of the case"]
+    lines.append(f".param MC_MM_SWITCH={0 if seed is None else 1} MC_PR_SWITCH=0 corner_factor=1 "
+                 "process_mc_factor=1 mismatch_factor=1")
+    for f in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
+              "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
+        lines.append(f".include {KIT}/continuous/{f}.spice")
+    lines += [f".include {KIT}/corners/tt.spice", f".include {KIT}/rescap/res_typical__cap_typical.spice",
+              f".option seed={seed or 1}", f".include {netlist}",
+              "x1 vdd 0 g d pair", "vdd vdd 0 1.8", "vg g 0 0.4", "vd d 0 0.6",
+              ".control", "op", "print -i(vdd)", ".endc", ".end", ""]
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    found = [l for l in run.stdout.splitlines() if l.strip().startswith("-i(vdd)")]
+    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
+    return float(found[-1].split("=")[1])
+
+
+@pytest.fixture
+def merged(tmp_path):
+    out = tmp_path / "merged.spice"
+    subprocess.run([sys.executable, MERGE, os.path.join(CASES, "fingers.spice"), str(out)],
+                   check=True, capture_output=True)
+    return str(out)
+
+
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-def test_same_currents_as_the_fingers(tmp_path):
+def test_same_current_as_the_fingers(tmp_path, merged):
     """The merged copy draws the same supply current as Magic's fingers, in ngspice with the kit."""
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
-    assert os.path.isdir(kit), "no sky130A models under PDK_ROOT"
-    src = os.path.join(CASES, "fingers.spice")
-    subprocess.run([sys.executable, os.path.join(os.path.dirname(__file__), "..", "tools", "merge_fingers.py"),
-                    src, str(tmp_path / "merged.spice")], check=True, capture_output=True)
-    currents = []
-    for net in (src, str(tmp_path / "merged.spice")):
-        deck = tmp_path / "deck.sp"
-        deck.write_text(f"""* supply current of the case
-.lib {kit}/sky130.lib.spice tt
-.include {net}
-x1 vdd 0 g d pair
-vdd vdd 0 1.8
-vg g 0 0.4
-vd d 0 0.6
-.control
-op
-print -i(vdd)
-.endc
-.end
-""")
-        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-        lines = [l for l in run.stdout.splitlines() if l.strip().startswith("-i(vdd)")]
-        assert run.returncode == 0 and lines, run.stdout[-2000:] + run.stderr[-2000:]
-        currents.append(float(lines[-1].split("=")[1]))
-    assert currents[0] > 1e-6
-    assert currents[1] == pytest.approx(currents[0], rel=1e-6)
+    fingers = supply_current(tmp_path, os.path.join(CASES, "fingers.spice"))
+    assert fingers > 1e-6
+    assert supply_current(tmp_path, merged) == pytest.approx(fingers, rel=1e-6)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_same_mismatch_spread_as_the_fingers(tmp_path, merged):
+    """Seeds 1 to 30: the merged instance's current spread is that of three fingers drawn apart.
+
+    With m=3 alone one finger's draw is copied three times and the spread is sqrt(3) wider; the
+    bound of 1.35 is below that and above the sampling error of 30 seeds."""
+    spread = []
+    for netlist in (os.path.join(CASES, "fingers.spice"), merged):
+        current = np.array([supply_current(tmp_path, netlist, seed) for seed in range(1, 31)])
+        spread.append(np.std(current) / np.mean(current))
+    assert spread[0] > 0
+    assert 1 / 1.35 < spread[1] / spread[0] < 1.35

@@ -5,11 +5,18 @@ Magic extracts one device per finger. Fingers of one device share model, w, l,
 gate and body, and join the same two diffusion nets, so N of them are the same
 circuit as one instance with m=N whose ad, as, pd and ps are the means of the
 fingers' (junction charge is linear in area and perimeter, so the totals are
-kept). Fingers drawn the other way round (source and drain exchanged) are
-turned first, so that each net keeps its own diffusion. A device whose every
-terminal is on one net carries no current and no charge: it is left out.
-Resistors and every capacitor are kept as extracted; two between the same pair of nets are
-summed. Nothing else in the file changes.
+kept). The instance also gets mult=N: the kit scales each instance's random
+threshold by 1/sqrt(w l mult), so with m alone the one draw of a single
+finger would be copied N times, sqrt(N) too wide a spread; with mult=N it has
+the spread of the N fingers' sum. (nf=N with the total width, as a schematic
+writes a device, is not used: the kit's width terms then see the total width,
+and three 6 um fingers drew 2% less current than Magic's netlist.) Fingers drawn the
+other way round (source and drain exchanged) are turned first, so that each
+net keeps its own diffusion. A device whose every terminal is on one net
+carries no current and no charge, and a MIM dummy with both plates on one net
+none: both are left out. Resistors and every capacitor are kept as extracted;
+two capacitors between the same pair of nets are summed. Nothing else in the
+file changes.
 
 usage: merge_fingers.py IN.spice OUT.spice
 """
@@ -103,7 +110,8 @@ def merge(lines):
             stats["mos_out"] += 1
             out.append(
                 f"{m['name']} {lo} {g} {hi} {b} {model} ad={fmt(m['ad'] / n)} pd={fmt(m['pd'] / n)} "
-                f"as={fmt(m['as'] / n)} ps={fmt(m['ps'] / n)} w={w} l={l}" + (f" m={n}" if n > 1 else "") + "\n"
+                f"as={fmt(m['as'] / n)} ps={fmt(m['ps'] / n)} w={w} l={l}"
+                + (f" m={n} mult={n}" if n > 1 else "") + "\n"
             )
         else:
             name, v = caps[ref]

@@ -255,19 +255,20 @@ The drawn core was timed in a second set of six started together, two of them th
 | first cut, its own deck and cells, two runs | 1331, 1344 | 1 | | |
 | as released, schematic int1 (147 devices) | 433 | 0.32 | | |
 | as released, Magic's extracted int1 (444 devices) | 663 | 0.50 | reference for the next row | reference for the next row |
-| as released, finger-merged extracted int1 (147 devices), two runs | 430, 431 | 0.32 | the same at every clock | within 0.14 mV |
+| as released, finger-merged extracted int1 (147 devices), two runs (m only; mult, added since, acts only under mismatch) | 430, 431 | 0.32 | the same at every clock | within 0.14 mV |
 
 Magic extracts one device per finger, so int1 holds 376 MOS against 111 in the schematic (the tail
 source of ota1 alone is 40). `make merged` takes Magic's netlist of each drawn cell from `signoff extract`
-and writes a copy with each device's fingers as one instance with m equal to their count
+and writes a copy with each device's fingers as one instance with m and mult equal to their count
 (`tools/merge_fingers.py`): same model, width, length, gate and body and the same two diffusion nets, with
 the mean of their drain and source areas and perimeters, so each net keeps the junction of its own
-fingers. Devices with every terminal on one net and MIM dummies with both plates on VSS are left out;
+fingers. mult is the kit's area factor in its mismatch term, so the merged instance has the spread of its
+fingers drawn apart (`doc/failures.md`, Finger-merged netlist and mismatch). Devices with every terminal on one net and MIM dummies with both plates on VSS are left out;
 every wiring capacitor is kept. `signoff/waltz.toml` simulates this copy under the `extracted` key of
 ota1, sc1 and int1; `signoff/int1.toml` keeps Magic's own netlist, so `int1_drawn` runs on it. At tt the
 two give the same `ota1_loop` gain and phase margin to 0.001 dB and degree and the same `int1_settle`
 times to 0.01 ns (`signoff sim` of each, outside CI). `tests/test_merge_fingers.py` holds the merge rules
-and a kit simulation of three fingers against their merged instance.
+and kit simulations of three fingers against their merged instance, with and without mismatch.
 
 Phase timing before and after the logic was cut, from `benches/logic_check.sp` at the fast clock
 (`tools/spicerun CORNER benches/logic_check.sp tclk_ns=195.3125`, the first cut's deck and cells for the

@@ -145,3 +145,14 @@ decisions from clock 29 and four clocks with UP and DN both high.
 A via4 placed straight on a MIM top plate or bottom-plate strip was refused by Magic, because those are
 contacts inside the generated device. The two units of each column are now bridged on metal4 and the via4
 sits in the gap between them.
+
+## Finger-merged netlist and mismatch
+
+The first finger-merged copy of the drawn cells wrote each device's N fingers as one instance with m=N.
+It gave the same decisions and common modes as Magic's netlist without mismatch, but the `signoff run`
+of `.ci/run` on it missed the mismatch row: seed 3 at tt gave a bitstream mean of 0.475 against 0.500 on
+Magic's netlist. The kit draws one random threshold per instance, scaled by 1/sqrt(w l mult), so m=N
+copied a single finger's draw to all N fingers and widened each device's spread by sqrt(N) (40 for the
+ota1 tail source). The merged instance now also carries mult=N, which gives the spread of N fingers drawn
+apart: over seeds 1 to 30, three merged fingers spread like Magic's three (`tests/test_merge_fingers.py`),
+where m=3 alone spread 1.97 times wider over 40 seeds.
