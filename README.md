@@ -132,10 +132,10 @@ block from its schematic with junction areas and estimated wire loads. Both spee
 | wake-up (clocks) | ≤ 8 | 176 / 176 | 176 / 2 | 177 / 176 |
 | bitstream mean, clocks 16 to 175, din 0.5 | 0.48 to 0.52 | 0.500 / 0.500 | 0.506 / 0.506 | 0.500 / 0.500 |
 | bitstream mean, din -0.5 | -0.52 to -0.48 | -0.500 / -0.494 | | |
-| bitstream mean with mismatch, 3 seeds, fast | 0.48 to 0.52 | 0.494, 0.513, 0.500 | | |
+| bitstream mean with mismatch, 3 seeds, fast | 0.48 to 0.52 | 0.500, 0.506, 0.488 | | |
 | supply current (mA) | ≤ 1.6 / ≤ 0.45 | 0.756 / 0.217 | 0.473 / 0.136 | 1.094 / 0.317 |
 | clocks with UP and DN both high, from clock 1 | none | 0 / 0 | 0 / 0 | 0 / 0 |
-| input offset, one sigma of 30 samples (mV), fast | reported | 3.90 | | |
+| input offset, one sigma of 30 samples (mV), fast | reported | 4.46 | | |
 | power-down current at 85 C, stretch (nA) | ≤ 200 | 103 / 102 | 16.8 / 16.1 | 667 / 665 |
 | area of int1 (um2) | reported | 76641 | | |
 
@@ -153,12 +153,16 @@ Common-mode errors in mV at clock 8 / static, extracted core, from the `.ci/run`
 
 | Case | ota1 input | ota1 output | ota2 input | ota2 output | Wake-up |
 |---|---|---|---|---|---|
-| tt, fast | 3.7 / 0.0 | -2.5 / -6.7 | 8.0 / 6.2 | 2.3 / 2.3 | 176 |
-| tt, economy | 4.4 / 0.4 | 0.3 / -3.3 | 5.2 / 2.5 | 0.7 / 0.4 | 176 |
-| ss_cold, fast | -3.7 / 0.3 | -5.5 / -2.2 | -1.7 / 1.9 | 7.6 / 7.6 | 176 |
+| tt, fast | 3.7 / 0.0 | -2.5 / -6.5 | 8.0 / 6.1 | 2.3 / 2.2 | 176 |
+| tt, economy | 4.4 / 0.3 | 0.3 / -3.4 | 5.2 / 2.4 | 0.7 / 0.5 | 176 |
+| ss_cold, fast | -3.7 / 0.3 | -5.5 / -2.2 | -1.7 / 2.0 | 7.6 / 7.6 | 176 |
 | ss_cold, economy | -2.9 / 0.2 | -2.5 / 0.1 | -3.3 / -0.5 | 7.2 / 7.2 | 2 |
-| ff_hot, fast | 5.2 / 0.2 | -4.5 / -8.7 | 11.7 / 9.1 | -4.6 / -4.5 | 177 |
-| ff_hot, economy | 5.8 / 0.2 | 1.4 / -2.8 | 5.0 / 2.2 | -8.2 / -8.0 | 176 |
+| ff_hot, fast | 5.2 / 0.2 | -4.5 / -8.4 | 11.7 / 9.0 | -4.6 / -4.6 | 177 |
+| ff_hot, economy | 5.8 / 0.1 | 1.4 / -2.7 | 5.0 / 2.2 | -8.2 / -8.1 | 176 |
+
+The three tt runs with mismatch in the same `.ci/run` (fast, half scale) end with the ota1 output at
+-17.8, -22.4 and -24.7 mV and the ota2 input at 16.7, 20.4 and 25.1 mV, static, and wake in none of 176
+clocks (Mismatch below).
 
 The wake-up row is not met on the extracted core. Every common mode is within 12 mV from clock 5 on, but
 on the drawn cells the common modes carry a ripple of about 5 mV that follows the decisions, and one of
@@ -328,9 +332,9 @@ read from the times of each run's deck and log files:
 
 | Bench | Runs in a whole `signoff run` | Minutes per run |
 |---|---|---|
-| modulator | 11 | 12.8 to 19.2 |
-| int1_settle | 6 | 2.1 to 2.4 |
-| powerdown | 3 | 1.3 to 1.5 |
+| modulator | 11 | 8.7 to 13.4 |
+| int1_settle | 6 | 1.7 to 2.1 |
+| powerdown | 3 | 0.9 to 1.1 |
 | ota1_loop, ota2_loop, bias_startup, offset | 48 | not timed one by one |
 
 ## Departures from the plan
@@ -371,12 +375,11 @@ with its reason.
 | `.ci/run` | what CI runs on a clean clone: installs what is missing, then `make test` |
 
 The tools are ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with
-NumPy and pytest, and `signoff`. The last `.ci/run`, on a clean clone of this release (commit before the
-failure notes) with an empty HOME and eight cores, took 34.5 minutes (2067 s) of wall time and 215.5
+NumPy and pytest, and `signoff`. The last `.ci/run`, on a clean clone of this release (the commit before
+this record of it) with an empty HOME and eight cores, took 23.3 minutes (1399 s) of wall time and 137.8
 CPU-minutes (user plus system time of every process it ran), and ended with SIGNOFF PASS for int1 and
-SIGNOFF OPEN for waltz. An earlier clean run of the same circuit took 1848 s and 188 CPU-minutes. At
-215.5 CPU-minutes the run is over the 200 that CI aims at, and would take about 108 minutes on a 2-core
-machine, just inside its 120.
+SIGNOFF OPEN for waltz. The release before the finger-merged netlists took 2067 s and 215.5 CPU-minutes.
+At 137.8 CPU-minutes a run would take about 70 minutes on a 2-core machine, inside CI's 120.
 
 Two planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
