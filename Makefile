@@ -50,7 +50,7 @@ $(LAYOUT)/%.gds:
 	test -s $@
 
 # Magic's flat netlists of the drawn cells, and a copy of each with its fingers merged
-# (m=N), which waltz.toml simulates under its extracted key
+# (m and the mismatch factor mult = N), which waltz.toml simulates under its extracted key
 MERGED := build/merged
 DRAWN := ota1 sc1 int1
 merged: $(foreach c,$(DRAWN),$(MERGED)/$(c).spice)
