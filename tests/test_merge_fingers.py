@@ -49,33 +49,31 @@ def test_a_line_not_understood_fails():
         merge_fingers.merge([".subckt a X\n", "L1 X 0 1n\n", ".ends a\n"])
 
 
-def test_an_instance_already_multiplied_fails():
+def test_a_parameter_the_merge_does_not_know_fails():
     with pytest.raises(ValueError):
         merge_fingers.merge([".subckt a D G\n",
                              "X0 D G 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n", ".ends a\n"])
 
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
-MERGE = os.path.join(os.path.dirname(__file__), "..", "tools", "merge_fingers.py")
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+MERGE = os.path.join(ROOT, "tools", "merge_fingers.py")
 
 
 def supply_current(tmp_path, netlist, seed=None):
-    """Current of the case's pfet from VDD, gate at 0.4 V, drain held at 0.6 V; mismatch on with a seed."""
-    assert os.path.isdir(KIT), "no sky130A models under PDK_ROOT"
-    lines = ["* supply current of the case"]
-    lines.append(f".param MC_MM_SWITCH={0 if seed is None else 1} MC_PR_SWITCH=0 corner_factor=1 "
-                 "process_mc_factor=1 mismatch_factor=1")
-    for f in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
-              "models_bjt", "models_diodes", "models_resistors", "models_capacitors"):
-        lines.append(f".include {KIT}/continuous/{f}.spice")
-    lines += [f".include {KIT}/corners/tt.spice", f".include {KIT}/rescap/res_typical__cap_typical.spice",
-              f".option seed={seed or 1}", f".include {netlist}",
-              "x1 vdd 0 g d pair", "vdd vdd 0 1.8", "vg g 0 0.4", "vd d 0 0.6",
-              ".control", "op", "print -i(vdd)", ".endc", ".end", ""]
-    deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join(lines))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    found = [l for l in run.stdout.splitlines() if l.strip().startswith("-i(vdd)")]
+    """Current of the case's pfet from VDD at tt, gate at 0.4 V, drain held at 0.6 V, through
+    tools/spicerun (the kit's models as signoff gives them); with a seed, device mismatch is on."""
+    deck = tmp_path / "fingers_current.sp"
+    deck.write_text("\n".join([
+        "* supply current of the finger case",
+        f".include {netlist}",
+        "x1 vdd 0 g d pair", "vdd vdd 0 1.8", "vg g 0 0.4", "vd d 0 0.6",
+        ".control", "op", "let ivdd = -i(vdd)", "print ivdd", ".endc", ".end", ""]))
+    env = dict(os.environ, RUNDIR=str(tmp_path / "runs"))
+    if seed is not None:
+        env.update(MISMATCH="1", SEED=str(seed))
+    run = subprocess.run([os.path.join(ROOT, "tools", "spicerun"), "tt", str(deck)], env=env,
+                         capture_output=True, text=True, timeout=120)
+    found = [l for l in run.stdout.splitlines() if l.startswith("ivdd")]
     assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
     return float(found[-1].split("=")[1])
 

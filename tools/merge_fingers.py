@@ -26,6 +26,7 @@ from collections import OrderedDict
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_")
+KNOWN = {"w", "l", "ad", "as", "pd", "ps"}  # what Magic writes for a finger; anything else stops the merge
 
 
 def fmt(x):
@@ -51,15 +52,14 @@ def merge(lines):
             out.append(line)
             continue
         if words[0].lower() == ".ends":
-            body.append(None)
             tail = line
             continue
         if words[0][0] in "Xx" and MOS.search(line):
             stats["mos_in"] += 1
             d, g, s, b, model = words[1:6]
             p = parse_params(words[6:])
-            if "m" in p or "nf" in p and p["nf"] != "1":
-                raise ValueError(f"already multiplied, not merged: {line.strip()}")
+            if set(p) - KNOWN:
+                raise ValueError(f"parameters {sorted(set(p) - KNOWN)} not merged: {line.strip()}")
             if len({d, g, s, b}) == 1:
                 stats["dropped"] += 1
                 continue
@@ -97,10 +97,7 @@ def merge(lines):
             caps[key][1] += v
             continue
         raise ValueError(f"line not understood: {line.strip()}")
-    for item in body:
-        if item is None:
-            continue
-        kind, ref = item
+    for kind, ref in body:
         if kind == "line":
             out.append(ref)
         elif kind == "mos":
@@ -133,7 +130,7 @@ def main(argv):
         f.write(f"* finger-merged by tools/merge_fingers.py from {argv[1]}; generated, do not edit\n")
         f.writelines(out)
     print(f"{argv[2]}: mos {stats['mos_in']} -> {stats['mos_out']}, "
-          f"{stats['dropped']} shorted dummies left out, caps {stats['caps_in']} -> {stats['caps_out']}")
+          f"{stats['dropped']} dummies on one net left out, caps {stats['caps_in']} -> {stats['caps_out']}")
 
 
 if __name__ == "__main__":
