@@ -126,7 +126,7 @@ block from its schematic with junction areas and estimated wire loads. Both spee
 | ota1 loop phase margin (deg), extracted | ≥ 55 | 73.9 / 64.3 | 77.7 / 60.7 | 71.7 / 65.7 |
 | ota2 loop phase margin (deg) | ≥ 55 | 76.6 / 67.4 | 80.9 / 63.2 | 74.4 / 69.3 |
 | first integrator settling, full-scale DAC step (ns), extracted | ≤ 75 / ≤ 300 | 45.8 / 100.1 | 44.2 / 140.8 | 51.3 / 78.0 |
-| error left at the end of that phase (% of the step) | none | 0.0087 / 0.0003 | 0.031 / 0.0002 | 0.013 / 0.013 |
+| error left at the end of that phase (% of the step) | none | 0.0086 / 0.0003 | 0.031 / 0.0002 | 0.013 / 0.013 |
 | settling of a half-scale input into the zero level (ns) | none | 35.0 / 94.3 | 84.1 / 164.5 | 33.5 / 72.0 |
 | bias current after a supply ramp of 1 us and 100 us (uA) | ≥ 1 | 5.87 | 4.09 | 8.13 |
 | wake-up (clocks) | ≤ 8 | 176 / 176 | 176 / 2 | 177 / 176 |
@@ -332,9 +332,9 @@ read from the times of each run's deck and log files:
 
 | Bench | Runs in a whole `signoff run` | Minutes per run |
 |---|---|---|
-| modulator | 11 | 8.7 to 13.4 |
-| int1_settle | 6 | 1.7 to 2.1 |
-| powerdown | 3 | 0.9 to 1.1 |
+| modulator | 11 | 7.0 to 10.6 |
+| int1_settle | 6 | 1.3 to 1.4 |
+| powerdown | 3 | 0.8 to 1.0 |
 | ota1_loop, ota2_loop, bias_startup, offset | 48 | not timed one by one |
 
 ## Departures from the plan
@@ -375,11 +375,14 @@ with its reason.
 | `.ci/run` | what CI runs on a clean clone: installs what is missing, then `make test` |
 
 The tools are ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with
-NumPy and pytest, and `signoff`. The last `.ci/run`, on a clean clone of this release (the commit before
-this record of it) with an empty HOME and eight cores, took 23.3 minutes (1399 s) of wall time and 137.8
-CPU-minutes (user plus system time of every process it ran), and ended with SIGNOFF PASS for int1 and
-SIGNOFF OPEN for waltz. The release before the finger-merged netlists took 2067 s and 215.5 CPU-minutes.
-At 137.8 CPU-minutes a run would take about 70 minutes on a 2-core machine, inside CI's 120.
+NumPy and pytest, and `signoff`. The last `.ci/run`, on a clean clone of this release (commit 0399ac1,
+the one before this record of it) with an empty HOME and eight cores, took 18.1 minutes (1085 s) of wall
+time and 108.0 CPU-minutes (user plus system time of every process it ran), and ended with SIGNOFF PASS
+for int1 and SIGNOFF OPEN for waltz. Two earlier clean runs of the same netlists, on the shared machine at
+other hours, took 1399 s with 137.8 CPU-minutes and 1231 s with 125.5, and gave the same figures to the
+last digit. The release before the finger-merged netlists took 2067 s and 215.5 CPU-minutes. At the
+highest of the three, 137.8 CPU-minutes, a run would take about 70 minutes on a 2-core machine, inside
+CI's 120.
 
 Two planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate

@@ -152,7 +152,8 @@ The first finger-merged copy of the drawn cells wrote each device's N fingers as
 It gave the same decisions and common modes as Magic's netlist without mismatch, but the `signoff run`
 of `.ci/run` on it missed the mismatch row: seed 3 at tt gave a bitstream mean of 0.475 against 0.500 on
 Magic's netlist. The kit draws one random threshold per instance, scaled by 1/sqrt(w l mult), so m=N
-copied a single finger's draw to all N fingers and widened each device's spread by sqrt(N) (40 for the
-ota1 tail source). The merged instance now also carries mult=N, which gives the spread of N fingers drawn
-apart: over seeds 1 to 30, three merged fingers spread like Magic's three (`tests/test_merge_fingers.py`),
-where m=3 alone spread 1.97 times wider over 40 seeds.
+copied a single finger's draw to all N fingers and widened each device's spread by sqrt(N) (N is 40 for
+the ota1 tail source, a spread 6.3 times too wide). The merged instance now also carries mult=N, which
+gives the spread of N fingers drawn apart. Over seeds 1 to 30 at tt (the kit case of
+`tests/test_merge_fingers.py`, which bounds the ratio at 1.35), three merged fingers spread 1.22 times as
+wide as Magic's three, and with m=3 alone 2.1 times.
