@@ -11,13 +11,15 @@ CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot ff_hot_lowv ss_cold_rlow
 JOBS ?= 4
 
-.PHONY: setup run test unit signoff pending layout merged plots review switches amplifiers adder logic crossings mismatch lock clean
+.PHONY: setup run test unit signoff pending layout merged plots curves sweep decimator flow review switches amplifiers adder logic crossings mismatch lock clean
 
 setup:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
 	@command -v ngspice >/dev/null || { echo "ngspice is missing" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing" >&2; exit 1; }
 	@command -v magic >/dev/null || { echo "magic is missing" >&2; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is missing" >&2; exit 1; }
+	@command -v openroad >/dev/null || { echo "openroad is missing" >&2; exit 1; }
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "no sky130A under PDK_ROOT" >&2; exit 1; }
 
 # whole modulator at tt, fast mode, half-scale input
@@ -61,8 +63,32 @@ $(MERGED)/%.spice: $(LAYOUT)/int1.gds tools/merge_fingers.py
 	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # picture of the drawn core for the README
-plots: $(LAYOUT)/int1.gds
+plots: $(LAYOUT)/int1.gds curves
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/int1.gds doc/int1_layout.png
+
+# the datasheet's curves, from the model runs and a whole-modulator run of the last signoff run
+SPEC := build/signoff/waltz/spec
+CURVE_CORNER ?= ss_cold
+curves: $(RUNS)/sweep.csv
+	$(PYTHON) tools/datasheet_plots.py spectrum doc/spectrum.png \
+	  $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_0/bits_1.txt $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_1/bits_1.txt --bin 37 --osr 256
+	$(PYTHON) tools/datasheet_plots.py amplitude doc/sndr_amplitude.png $(RUNS)/sweep.csv
+	$(PYTHON) tools/datasheet_plots.py wakeup doc/wakeup.png $(SPEC)/modulator/$(CURVE_CORNER)_din_0.5_eco_0/modulator.dat
+
+# SNDR against amplitude and overload recovery on the model, with one corner's parameters from the last signoff run
+sweep: $(RUNS)/sweep.csv
+
+$(RUNS)/sweep.csv:
+	mkdir -p $(RUNS)
+	$(PYTHON) tools/sndr_sweep.py $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_0/model.params \
+	  $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_1/model.params $@ | tee $(RUNS)/sweep.txt
+
+# decimator bench and flow outside signoff
+decimator:
+	benches/decimator_sim build/decimator
+
+flow:
+	benches/decimator_flow build/flow
 
 # design-review benches at the signoff corners and the crossings
 review: switches amplifiers adder logic

@@ -69,8 +69,10 @@ let ota1_out_cm = (v(xdut.x1p) + v(xdut.x1n))/2 - v(cm)
 let ota2_in_cm = (v(xdut.xint2.sp) + v(xdut.xint2.sn))/2 - vcmi
 let ota2_out_cm = (v(xdut.x2p) + v(xdut.x2n))/2 - v(cm)
 let bias = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let x1 = v(xdut.x1p) - v(xdut.x1n)
+let x2 = v(xdut.x2p) - v(xdut.x2n)
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat clk en up dn idd ota1_in_cm ota1_out_cm ota2_in_cm ota2_out_cm bias
+wrdata modulator.dat clk en up dn idd ota1_in_cm ota1_out_cm ota2_in_cm ota2_out_cm bias x1 x2
 .endc
 .end

@@ -4,7 +4,7 @@
 xmb0 IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 uA at 0.5 uA/um
 xmtail TAIL IB VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2 $ 120 uA, low vdsat for vcmi headroom
 xmpbn VBN IB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xmnbn VBNQ VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink density 2 uA/um
+xmnbn VBNQ VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink density 2 uA/um
 xmnbq VBN VCN VBNQ VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gives the reference the sink vds
 xmpcn VCN IB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xmcn2 VCN VCN YCN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode replica
@@ -15,8 +15,10 @@ xm1p FP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=4 ad=4.35 as=6.5
 xm1n FN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 
 * folding sinks and cascodes
-xmsp FP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 120 uA
-xmsn FN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+* The sinks and every device on vbn are lvt for their lower flicker. A larger sink gate would
+* lower it further, but vbn then charges too slowly to settle before reset ends at ss_cold.
+xmsp FP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 120 uA, lvt for flicker
+xmsn FN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
 xmcp BP VCN FP VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ 60 uA
 xmcnn BN VCN FN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
 
@@ -37,7 +39,7 @@ xmfnn AN VFN BN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=5 ad=3.48 as=3.48 pd
 * replica bias of the floating devices
 xmrp1 RP RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 $ output pmos / 7
 xmrp2 VFP VFP RP RP sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ floating pmos / 2.5
-xmrps VFP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 uA
+xmrps VFP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 uA
 xmrns VFN IB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 12 uA
 xmrn2 VFN VFN RN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ floating nmos / 2.5
 xmrn1 RN RN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ output nmos / 7
@@ -106,7 +108,7 @@ xrbnp BN RSTB RN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16
 
 * reset, replica levels made stiff in both directions by a 3x matched boost
 xrpx RPX RP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=54 l=1 nf=6 ad=7.83 as=10.44 pd=55.74 ps=74.32
-xrpxs RPX VBN RPXS VSS sky130_fd_pr__nfet_01v8 w=18 l=1 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xrpxs RPX VBN RPXS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=1 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xrpxe RPXS RST VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrpxn RPX RST RP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrpxp RPX RSTB RP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,7 +121,7 @@ xrcn VCTRL RST VBCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0
 xrcp VCTRL RSTB VBCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-down, detected from the sink bias, parks the output stage off
-xpdn PD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in economy, five times the pull-up
+xpdn PD VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA in economy, five times the pull-up
 xpdp1 PD VSS PDU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, 0.4 uA
 xpdp2 PDU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdin PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by working concrete cases through it. Each finding is kept here with
 its failing case, its severity, the fix in the design and the run or test that covers it. Figures named in the
-last column are in the README's result tables.
+last column are in the README's result tables. R19 to R26 come from a review of the plan of the loop model,
+its parameter benches, the SNDR and agreement benches and the decimator with its flow, made before they were
+built.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +148,67 @@ model and decimator) were reviewed again against the specification.
      - ``int1_settle`` first runs the same step with a phase four times longer and times the settling
        against that value; a step still outside the band at the end of its phase reads as the whole phase.
      - ``int1_settle`` prints ``settle_ns`` and ``settle_error_pct`` at every corner in CI.
+   * - R19
+     - With the transistor decisions replayed, x1 runs open loop, so any DC difference between model and
+       transistors grows by k1 each clock. 0.47 mV at the input is enough to reach 5% of the 0.225 V peak over
+       48 clocks, and a DC offset deck does not see clock feedthrough or charge injection.
+     - serious
+     - The model's first-integrator offset is the drift of x1 over six clocks at zero input and zero DAC level
+       in a clocked run of the whole integrator pair (``benches/model_steps.sp``), at the same corner and speed.
+     - ``model_agreement`` at every corner and speed in CI, which also prints ``offset1_mv`` and
+       ``end_difference_mv``.
+   * - R20
+     - Which decision belongs to which clock was not defined. Read one clock off, the replay differs by
+       0.45 V, 200% of the peak.
+     - moderate
+     - The decision of clock n is taken at the end of its phase 1 and read at the rising edge of clock n + 1;
+       x1 of clock n is read 1 ns before that edge.
+     - ``tests/test_model_agreement.py``: the model replaying its own run agrees within 0.01%, and the same
+       decisions one clock early or late differ by more than 50%.
+   * - R21
+     - The amplifier's white noise was referred to the input with (Cs1 + Ci1 + Cp)/Cs1, which overstates it by
+       at least 9.5 dB. The charge that moves is Cs1 times the summing-node voltage, so the gain is 1 in the
+       band.
+     - serious
+     - ``.noise`` of the first integrator in its integrating phase at the summing nodes
+       (``benches/ota1_noise.sp``), referred with a gain of 1. The part above the band is taken as sampled
+       white noise and the part inside the band stays there.
+     - ``model_sndr`` prints ``noise_ota_in_band_uv`` and ``noise_sampling_in_band_uv`` at every corner.
+   * - R22
+     - The largest slope of x1 includes the kick through Ci1 at the DAC edge, several times the slew rate, and
+       errors against the ideal step put the 0.03% gain error into the time constant.
+     - moderate
+     - The step settles out in a phase four times as long in the same run. The time constant comes from the
+       1% and 0.1% exits against that settled value, the slew rate from the 10% exit with the same slew and
+       exponential form that the model uses, and any error at the real phase end beyond that form is kept as a
+       residual.
+     - ``model_sndr`` prints the measured and the modelled end-of-phase error at every corner.
+   * - R23
+     - One 2^16-point record scatters by about 0.55 dB between seeds, and a test limit of 0.5 dB on a sine in
+       random noise fails a third of its seeds.
+     - moderate
+     - ``model_sndr`` sums the spectra of four fixed seeds. The analysis is separate from the file reader, and
+       its known-SNDR test uses in-band tones of known power.
+     - ``tests/test_sndr.py``; ``model_sndr``.
+   * - R24
+     - The first word's latency and the word width were not fixed by any test; a 25-bit datapath passes a
+       -6 dBFS sine.
+     - minor
+     - The word at clock 784 + 256 m holds the filter output at clock 782 + 256 m (window of samples 17 to
+       782 for the first), and the bench drives UP and DN alone for 1296 clocks each, expecting exactly
+       +2^24 and -2^24.
+     - ``decimator_sim`` and the planted fault ``decimator_one_bit_short``.
+   * - R25
+     - One Liberty file for each side does not bound the flow's timing: ss at 100 C is slower on some arcs
+       and ff at 100 C faster on some.
+     - minor
+     - The flow repairs at ss_n40C_1v60 and ff_n40C_1v95, and the routed result is timed at ss_n40C_1v60,
+       ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, each alone, with the 5% derate.
+     - ``decimator_flow`` prints the worst setup and hold slack over the four.
+   * - R26
+     - The CI estimate for the model rows was low: six 66-clock transistor runs and their parameters cost
+       about 34 CPU-minutes, not 25.
+     - moderate
+     - The agreement runs measure no noise and no comparator offset, which replayed decisions do not use.
+       Benches share no results, so each measures its own parameters.
+     - The CI record in the README.

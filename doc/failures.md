@@ -157,3 +157,36 @@ the ota1 tail source, a spread 6.3 times too wide). The merged instance now also
 gives the spread of N fingers drawn apart. Over seeds 1 to 30 at tt (the kit case of
 `tests/test_merge_fingers.py`, which bounds the ratio at 1.35), three merged fingers spread 1.22 times as
 wide as Magic's three, and with m=3 alone 2.1 times.
+
+## First-integrator noise
+
+The loop model's first SNDR runs gave 74.9 to 79.5 dB at -6 dBFS against the 84 dB limit (`model_sndr` at
+tt, ss_cold and ff_hot in both speeds, outside CI). The first integrator has no correlated double sampling, so
+the OTA's noise at the summing nodes enters the modulator input at a gain of 1 inside the band.
+`benches/ota1_noise.sp` gave 694 nV/sqrt(Hz) at 1 kHz at tt, and the in-band integral from 117 Hz to 10 kHz
+was 2.1e-9 V^2 (schematic), 5 times the whole noise budget of 4.0e-10 V^2. A per-device summary at 1 kHz put
+480 nV/sqrt(Hz) on each folding sink (standard nfet_01v8, w=60 l=1, 120 uA), 62 and 50 on the two kinds of
+top source and 52 on each input device.
+
+Three attempts, each run on the schematic with `tools/spicerun` at tt, ss_cold and ff_hot in both speeds:
+
+1. Longer standard sinks (L = 6 to 8 at the same current) brought the in-band noise to 1.5e-10 to 1.9e-10 V^2
+   at ff_hot, but their drain capacitance near saturation (up to 1.5 pF on the folding nodes) cost 5 to 8
+   degrees of economy phase margin, and the larger gate on VBN charged too slowly after reset.
+2. Larger low-threshold sinks: w=180 l=2 met the noise target at tt and ff_hot in fast mode (1.42e-10 and
+   1.92e-10 V^2), but at ss_cold VBN, charged by 7.8 uA, settled at clock 3.9 instead of 3.1, so the outputs
+   fell to 0 V when reset ended and recovered only at clock 4.8; w=240 l=2 missed the 75 ns settling limit at
+   ss_cold (84 ns). Longer top sources with their diode halved their noise but cut the phase margin of the
+   common-mode loop from about 30 to 17 degrees, and at l=3 it oscillated at ff_hot.
+3. Low-threshold sinks at the old sizes, with every device on VBN changed to match (xmnbn, xmsp, xmsn, xmrps,
+   xrpxs, xpdn). The layout needed no change, and `signoff run signoff/int1.toml` passes. The in-band noise
+   fell by 5.7 times at tt in fast mode (3.7e-10 V^2) and by 4.6 times at ff_hot (5.65e-10). Gain moved by less
+   than 0.5 dB and phase margin by less than 2 degrees, and economy settling got faster (84.2 to 67.6 ns at
+   tt). This is the release's design.
+
+With the third, `model_sndr` gives 79.8 to 85.5 dB, still 4.2 dB short at ff_hot in fast mode. What is left is
+about half flicker, from the sinks, top sources and input pair, and half the sinks' channel noise, which
+reaches 21 nV/sqrt(Hz) at the summing node for each sink at 10 MHz (ff_hot), so the sampled white noise alone
+takes about 4e-10 V^2 in the band. Lowering both needs a changed first stage: a smaller share of sink current
+against the pair's, and chopping of the first integrator, which the specification names as later work. The
+sndr row stays in `signoff/pending` with the best figure.
