@@ -68,7 +68,7 @@ plots: $(LAYOUT)/int1.gds curves
 
 # the datasheet's curves, from the model runs and a whole-modulator run of the last signoff run
 SPEC := build/signoff/waltz/spec
-CURVE_CORNER ?= ss_cold
+CURVE_CORNER ?= ff_hot
 curves: $(RUNS)/sweep.csv
 	$(PYTHON) tools/datasheet_plots.py spectrum doc/spectrum.png \
 	  $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_0/bits_1.txt $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_1/bits_1.txt --bin 37 --osr 256

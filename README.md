@@ -21,7 +21,9 @@ holds it is simulated from Magic's extraction of the drawn cells. The other anal
 SPICE subcircuits simulated as schematics with junction areas and estimated wire loads. The logic that runs
 during a conversion (phase generator, wake counter, DAC driver, comparator latches) is built from the
 project's own sized inverters, RC delay stages and a few sky130_fd_sc_hd gates and flip-flops at transistor
-level. The real-number model and the decimator are not built yet, and `signoff/pending` lists them.
+level. A real-number SystemVerilog model of the loop (`model/`) takes its parameters from block simulations at
+each corner and gives the SNDR, and a sinc3 decimator (`rtl/`) turns the bitstream into 26-bit words; it is
+taken through the OpenROAD flow with sky130_fd_sc_hd. `doc/datasheet.md` is the datasheet.
 
 ```
  VINP/VINN --+--[ sc1 ]==[ ota1 ]-- x1 --+--[ sc2 ]==[ ota2 ]-- x2 --+
@@ -99,16 +101,18 @@ The four rows of `waltz` that read the drawn cells, extracted against schematic,
 extracted columns are the `signoff run` of `.ci/run` on this release (finger-merged netlist, see
 Simulation cost); `int1_drawn` is from the same run of `signoff/int1.toml` (Magic's netlist); the
 schematic columns are `tools/spicerun CORNER benches/ota1_loop.sp` and `benches/int1_settle.sp` with
-`eco=0` and `eco=1` on the same cells, outside CI, where int1 carries no wire load:
+`eco=0` and `eco=1` on the same cells, run outside CI in a separate working copy, where int1 carries no wire
+load:
 
 | Corner | ota1 gain (dB), extracted | schematic | ota1 PM (deg), extracted | `int1_drawn` | schematic | settling (ns), extracted | schematic |
 |---|---|---|---|---|---|---|---|
-| tt | 78.6 / 80.5 | 78.6 / 80.5 | 73.9 / 64.3 | 73.7 / 64.4 | 78.4 / 67.5 | 45.8 / 100.1 | 36.8 / 84.2 |
-| ss_cold | 81.7 / 83.0 | 81.5 / 82.7 | 77.7 / 60.7 | 76.3 / 60.2 | 82.9 / 63.8 | 44.2 / 140.8 | 38.7 / 125.2 |
-| ff_hot | 74.0 / 76.5 | 74.2 / 76.7 | 71.7 / 65.7 | 71.7 / 65.9 | 76.1 / 69.0 | 51.3 / 78.0 | 42.6 / 64.9 |
+| tt | 78.5 / 80.8 | 78.5 / 80.7 | 74.4 / 66.0 | 74.2 / 66.1 | 78.9 / 69.2 | 45.6 / 97.4 | 36.4 / 67.6 |
+| ss_cold | 81.5 / 82.8 | 81.4 / 82.6 | 77.7 / 61.2 | 76.3 / 60.8 | 83.0 / 64.5 | 44.7 / 140.9 | 38.9 / 124.8 |
+| ff_hot | 74.0 / 77.0 | 74.2 / 77.2 | 72.5 / 67.7 | 72.4 / 67.9 | 76.7 / 70.9 | 50.8 / 190.8 | 42.2 / 50.2 |
 
-The drawn wiring costs 3 to 5 degrees of phase margin and 6 to 16 ns of settling; the gain does not move.
-`ota1_loop` and `int1_drawn` on the extracted cells lie within 1.5 degrees of each other. The status column
+The drawn wiring costs 3 to 5.3 degrees of phase margin and 6 to 30 ns of settling, and 141 ns in economy at
+ff_hot, where the extracted step's tail runs along the 0.05% band (Results); the gain does not move.
+`ota1_loop` and `int1_drawn` on the extracted cells lie within 1.4 degrees of each other. The status column
 of signoff's table reads "met on the schematic" for these rows, because each of their benches also holds
 cells that are not drawn (the bias cell and the next stage in both, and the logic and comparators in
 `int1_settle`); ota1 and sc1 in them are the extracted netlists.
@@ -122,25 +126,35 @@ block from its schematic with junction areas and estimated wire loads. Both spee
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota1 DC gain (dB), extracted | ≥ 46 | 78.6 / 80.5 | 81.7 / 83.0 | 74.0 / 76.5 |
-| ota1 loop phase margin (deg), extracted | ≥ 55 | 73.9 / 64.3 | 77.7 / 60.7 | 71.7 / 65.7 |
+| ota1 DC gain (dB), extracted | ≥ 46 | 78.5 / 80.8 | 81.5 / 82.8 | 74.0 / 77.0 |
+| ota1 loop phase margin (deg), extracted | ≥ 55 | 74.4 / 66.0 | 77.7 / 61.2 | 72.5 / 67.7 |
 | ota2 loop phase margin (deg) | ≥ 55 | 76.6 / 67.4 | 80.9 / 63.2 | 74.4 / 69.3 |
-| first integrator settling, full-scale DAC step (ns), extracted | ≤ 75 / ≤ 300 | 45.8 / 100.1 | 44.2 / 140.8 | 51.3 / 78.0 |
-| error left at the end of that phase (% of the step) | none | 0.0086 / 0.0003 | 0.031 / 0.0002 | 0.013 / 0.013 |
-| settling of a half-scale input into the zero level (ns) | none | 35.0 / 94.3 | 84.1 / 164.5 | 33.5 / 72.0 |
-| bias current after a supply ramp of 1 us and 100 us (uA) | ≥ 1 | 5.87 | 4.09 | 8.13 |
-| wake-up (clocks) | ≤ 8 | 176 / 176 | 176 / 2 | 177 / 176 |
-| bitstream mean, clocks 16 to 175, din 0.5 | 0.48 to 0.52 | 0.500 / 0.500 | 0.506 / 0.506 | 0.500 / 0.500 |
+| first integrator settling, full-scale DAC step (ns), extracted | ≤ 75 / ≤ 300 | 45.6 / 97.4 | 44.7 / 140.9 | 50.8 / 190.8 |
+| error left at the end of that phase (% of the step) | none | 0.0085 / 0.0006 | 0.031 / 0.0024 | 0.011 / 0.014 |
+| settling of a half-scale input into the zero level (ns) | none | 34.4 / 90.7 | 84.1 / 163.1 | 32.3 / 67.4 |
+| bias current after a supply ramp of 1 us and 100 us (uA) | ≥ 1 | 5.87 | 4.10 | 8.13 |
+| wake-up (clocks) | ≤ 8 | 176 / 176 | 6 / 162 | 177 / 176 |
+| bitstream mean, clocks 16 to 175, din 0.5 | 0.48 to 0.52 | 0.500 / 0.500 | 0.506 / 0.506 | 0.500 / 0.506 |
 | bitstream mean, din -0.5 | -0.52 to -0.48 | -0.500 / -0.494 | | |
-| bitstream mean with mismatch, 3 seeds, fast | 0.48 to 0.52 | 0.500, 0.506, 0.488 | | |
-| supply current (mA) | ≤ 1.6 / ≤ 0.45 | 0.756 / 0.217 | 0.473 / 0.136 | 1.094 / 0.317 |
+| bitstream mean with mismatch, 3 seeds, fast | 0.48 to 0.52 | 0.500, 0.494, 0.500 | | |
+| supply current (mA) | ≤ 1.6 / ≤ 0.45 | 0.760 / 0.221 | 0.473 / 0.137 | 1.103 / 0.324 |
 | clocks with UP and DN both high, from clock 1 | none | 0 / 0 | 0 / 0 | 0 / 0 |
-| input offset, one sigma of 30 samples (mV), fast | reported | 4.46 | | |
-| power-down current at 85 C, stretch (nA) | ≤ 200 | 103 / 102 | 16.8 / 16.1 | 667 / 665 |
+| SNDR at -6 dBFS on the model (dB) | ≥ 84 | 81.5 / 83.5 | 83.8 / 85.5 | 79.8 / 82.0 |
+| model against transistors, x1 over clocks 16 to 63 (% of peak) | ≤ 5 | 0.57 / 0.64 | 0.36 / 0.36 | 0.41 / 0.36 |
+| decimator bench: wrong words / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
+| decimator flow: routing violations, worst setup and hold slack over four corners (ns) | 0, ≥ 0, ≥ 0 | 0, 76.79, 0.210 | | |
+| input offset, one sigma of 30 samples (mV), fast | reported | 6.74 | | |
+| SNDR on the model, stretch (dB) | ≥ 90 | 81.5 / 83.5 | 83.8 / 85.5 | 79.8 / 82.0 |
+| power-down current at 85 C, stretch (nA) | ≤ 200 | 103 / 102 | 17.0 / 16.3 | 667 / 666 |
 | area of int1 (um2) | reported | 76641 | | |
 
 Settling is timed against the value that the same step reaches in a phase four times longer, run first in
 the same deck, and a step still outside the 0.05% band at the end of its phase reads as the whole phase.
+
+With the low-threshold folding sinks of this release, economy settling at ff_hot went from 78.0 to 190.8 ns,
+while the error left at the end of the phase stayed at 0.014%: the step's tail now runs along the 0.05% band
+and leaves it late. The SNDR row is met only at ss_cold in economy. The first integrator's noise is the cause
+(Loop model, and `doc/failures.md`, First-integrator noise), and the row stands in `signoff/pending`.
 
 ## Wake-up
 
@@ -153,28 +167,31 @@ Common-mode errors in mV at clock 8 / static, extracted core, from the `.ci/run`
 
 | Case | ota1 input | ota1 output | ota2 input | ota2 output | Wake-up |
 |---|---|---|---|---|---|
-| tt, fast | 3.7 / 0.0 | -2.5 / -6.5 | 8.0 / 6.1 | 2.3 / 2.2 | 176 |
-| tt, economy | 4.4 / 0.3 | 0.3 / -3.4 | 5.2 / 2.4 | 0.7 / 0.5 | 176 |
-| ss_cold, fast | -3.7 / 0.3 | -5.5 / -2.2 | -1.7 / 2.0 | 7.6 / 7.6 | 176 |
-| ss_cold, economy | -2.9 / 0.2 | -2.5 / 0.1 | -3.3 / -0.5 | 7.2 / 7.2 | 2 |
-| ff_hot, fast | 5.2 / 0.2 | -4.5 / -8.4 | 11.7 / 9.0 | -4.6 / -4.6 | 177 |
-| ff_hot, economy | 5.8 / 0.1 | 1.4 / -2.7 | 5.0 / 2.2 | -8.2 / -8.1 | 176 |
+| tt, fast | 3.8 / -0.2 | -1.0 / -5.2 | 6.4 / 4.7 | 2.3 / 2.3 | 176 |
+| tt, economy | 4.4 / 0.1 | 1.7 / -2.2 | 3.8 / 1.1 | 0.7 / 0.5 | 176 |
+| ss_cold, fast | -3.1 / 0.2 | -4.4 / -1.0 | -2.2 / 0.8 | 7.7 / 7.6 | 6 |
+| ss_cold, economy | -3.0 / 0.1 | -1.2 / 1.0 | -4.5 / -1.5 | 7.2 / 7.2 | 162 |
+| ff_hot, fast | 5.0 / 0.4 | -2.9 / -7.4 | 9.8 / 8.5 | -4.5 / -4.5 | 177 |
+| ff_hot, economy | 5.8 / 0.2 | 3.0 / -1.2 | 3.6 / 0.8 | -8.2 / -8.1 | 176 |
 
 The three tt runs with mismatch in the same `.ci/run` (fast, half scale) end with the ota1 output at
--17.8, -22.4 and -24.7 mV and the ota2 input at 16.7, 20.4 and 25.1 mV, static, and wake in none of 176
+-11.8, -10.6 and 12.8 mV and the ota2 output at -28.9, 14.5 and 8.5 mV, static, and wake in none of 176
 clocks (Mismatch below).
 
-The wake-up row is not met on the extracted core. Every common mode is within 12 mV from clock 5 on, but
-on the drawn cells the common modes carry a ripple of about 5 mV that follows the decisions, and one of
-them crosses 10 mV somewhere in the run in five of the six cases. The same cells as schematics met the
-row in runs of 40 clocks (`tools/spicerun CORNER` on a 40-clock copy of the deck, before the logic was
-replaced): every common mode within 8.3 mV at clock 8 at tt, ss_cold and ff_hot in both speeds.
-`doc/failures.md` keeps the three attempts, and the row stands in `signoff/pending`.
+The wake-up row is not met on the extracted core. From clock 5 on, the largest common-mode error in the eight
+runs without mismatch is 10.6 to 18.5 mV (read from each run's `modulator.dat` 1 ns before each rising edge;
+18.5 mV at ff_hot in fast mode), and on the drawn cells the common modes carry a ripple of about 5 mV that
+follows the decisions, and one of them crosses 10 mV somewhere in the run in five of the six cases (ss_cold in
+fast mode wakes in 6 clocks). The same cells as schematics met the row in runs of 40 clocks (`tools/spicerun
+CORNER` on a 40-clock copy of the deck, before the logic was replaced and before the low-threshold sinks):
+every common mode within 8.3 mV at clock 8 at tt, ss_cold and ff_hot in both speeds. `doc/failures.md` keeps
+the three attempts, and the row stands in `signoff/pending`.
 
 The first decision now waits for READY. In every run of the `.ci/run` no clock had UP and DN high
 together, counted from clock 1. Two runs outside CI with EN rising 2 ns before a CLK edge
 (`tools/spicerun CORNER benches/modulator.sp eco=0 din=0.5 enable_ns=485.8`, schematic core) gave no such
-clock at ss_cold and at ff_hot, with wake-up counts of 7 and 2.
+clock at ss_cold and at ff_hot, with wake-up counts of 7 and 2 (on the release before the low-threshold
+sinks).
 
 ## Crossings
 
@@ -182,7 +199,10 @@ clock at ss_cold and at ff_hot, with wake-up counts of 7 and 2.
 schematic cells, at the crossings that the sign-off corners leave out: ss_hot (ss, 1.62 V, 85 C),
 ff_hot_lowv (ff, 1.62 V, 85 C), ss_cold_rlow (ss, 1.62 V, -40 C, low R and C), tt_rchigh and tt_rclow
 (tt with high and with low R and C) and ff_rchigh (ff, 1.98 V, 85 C, high R and C), and ss_cold. Its
-last run on this release gave:
+last run, on the release before the low-threshold folding sinks of ota1, gave the table below. With the sinks
+of this release, `tools/spicerun` of `ota1_loop` (outside CI, in a separate working copy) gave a phase margin
+of 84.7 / 69.5 degrees at ss_hot and 77.2 / 68.5 at ff_hot_lowv; the rest of `make crossings` was not run
+again.
 
 | Crossing | ota1 PM (deg) | ota2 PM (deg) | settling (ns) | bias (uA) | minimum phase gap (ns) | worst Cs1 switch (Ohm) |
 |---|---|---|---|---|---|---|
@@ -209,7 +229,7 @@ which follows the ota1 output error of -10 mV through Cs2. Both stand as a liste
 ## Mismatch
 
 `make mismatch` (`tools/mismatch`) runs with device mismatch and fixed seeds 1 to 30 (or 1 to 10). Its
-run on this release gave, for the comparator offset, the `benches/comparator_offset.sp` ramp (30 seeds),
+run on the release before the low-threshold sinks of ota1 gave, for the comparator offset, the `benches/comparator_offset.sp` ramp (30 seeds),
 and for the static common mode, `benches/ota_dc.sp` twenty clocks after reset (10 seeds):
 
 | Figure | tt | ss_cold | ff_hot |
@@ -225,6 +245,9 @@ The common-mode spread is the weak point: the static error of the switched-capac
 offset between each OTA's control device and the VBCM replica in the bias cell, so mismatch alone
 gives 10 to 18 mV of sigma, against the 10 mV of the wake-up criterion.
 
+The first integrator's input offset (the offset row, 30 samples at tt in the `.ci/run` above) is 6.74 mV one
+sigma with the low-threshold sinks of this release, against 4.46 mV with the standard sinks before.
+
 The whole modulator with mismatch, schematic core, at ff_hot (the corner with the largest common-mode
 means above), fast mode, half scale, 176 clocks, from `SETS=wake make mismatch` (`tools/mismatch`, seeds
 1 to 3):
@@ -239,7 +262,129 @@ Two of the three seeds miss the wake-up criterion, each on a static common-mode 
 the spread above predicts; the bitstream mean is unmoved and `both_high` is 0 in all three. This stands as
 a listed case in `signoff/pending`.
 
+## Loop model
+
+`model/waltz_model.sv` is a real-number SystemVerilog model of the loop, one step per clock. At each rising
+CLK edge the second integrator integrates the x1 that Cs2 took at the end of phase 2. At each falling edge the
+comparators decide on u + (a1/k1) x1 + (a2/(k1 k2)) x2 against the two thresholds, and the first integrator
+then integrates u - Vref v. Each integrator step carries:
+
+- the finite gain A of its amplifier, as the pole (1 + (1 + cp)/A) / (1 + (1 + k + cp)/A) and the gain
+  k / (1 + (1 + k + cp)/A), with cp the summing-node capacitance over Ci;
+- the change reached at the end of the phase: slew at rate SR until the remaining error is SR tau, then
+  exponential settling with time constant tau, less a residual that is the part of the transistor step's
+  phase-end error beyond that form;
+- the charge left on Cs when the phase ends, which is lost, while the rest of the error settles out on Ci
+  during the next phase;
+- clipping at the output swing, 2 (min(0.9, VDD - 0.9) - 0.2) V differential (an estimate from the output
+  stage's headroom, not a measurement);
+- the first integrator's input offset and the two comparators' offsets referred through the adder;
+- Gaussian noise from the model's own seeded generator at the first integrator's input, at the second
+  integrator's input (kT/C of Cs2 in both phases) and at the quantizer (kT/C of the adder).
+
+The model prints the NTF's pole radius and out-of-band gain from the capacitor ratios it was given (0.486 and
+2.00 for the plan's coefficients).
+
+### Parameters
+
+`model/measure.py` takes every parameter from simulations of the blocks at the corner and speed of the run,
+through signoff's header and netlist, so the first integrator is the finger-merged extracted layout:
+
+| Parameter | Bench | How |
+|---|---|---|
+| k1, k2, adder weights, thresholds | a kit MIM capacitor at each size in the netlist, ac | capacitances summed per net pair in the extracted int1 and in sc2 and adder |
+| A1, A2 | `ota1_loop`, `ota2_loop` | open-loop DC gain |
+| tau1, SR1, residual1, clock-to-DAC delay | `model_steps` | a full-scale DAC step in a phase 2 four times as long, in the same clocked run: tau from the 1% and 0.1% exits against the settled value, SR from the 10% exit, the residual from the error at the real phase end |
+| tau2, SR2, residual2 | `model_steps` | the x1 step that int2 integrates in the stretched phase 1 that follows |
+| first-integrator offset | `model_steps` | drift of x1 over six clocks at zero input and zero DAC level, divided by the step gain |
+| comparator offsets | `comparator_offset` | ramp of 60 mV over 300 clocks, referred through the adder |
+| noise at the first integrator's input | `ota1_noise` | kT/C of Cs1 in phase 1, 2kT/Cs1, plus `.noise` of the summing nodes in the integrating phase: the part above the signal band as sampled white noise, the part inside the band (from 1.5 bins to the band edge) kept inside it |
+
+Thermal and flicker noise are estimates. ngspice has no periodic noise analysis, and its devices are silent
+in a transient, so the noise of the switched circuit comes from `.noise` in the integrating phase and from
+kT/C. The noise of the second integrator's amplifier, the comparators and the references is left out; it is
+shaped by the loop.
+
+### SNDR
+
+`model_sndr` measures the parameters, runs the model in Icarus on a -6 dBFS sine (0.45 V differential) on
+bin 37 of 2^16 points (2.89 kHz fast, 0.72 kHz economy) after 1024 clocks, with four fixed noise seeds, and
+`model/sndr.py` gives the SNDR from the sum of the four Hann-windowed spectra: the signal is its bin and the
+two beside it, the noise is bins 2 to 128 (the band edge) without them. Summing four records keeps the
+scatter between seed sets under the 0.55 dB of a single record.
+
+From the `signoff run` of `.ci/run` on this release, fast / economy (noise as rms in the band, referred to the
+input; end-of-phase error of a full-scale DAC step, transistor step / model with its fitted tau and SR):
+
+| Corner | SNDR (dB) | amplifier noise (uV) | kT/C of Cs1 (uV) | tau1 (ns) | SR1 (V/us) | end-of-phase error (%) | offset1 (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 81.5 / 83.5 | 25.7 / 20.2 | 3.6 / 3.6 | 2.1 / 13.8 | 55 / 328 | 0.0075, 0 / 0.0008, 0 | 0.14 / 0.13 |
+| ss_cold | 83.8 / 85.5 | 19.8 / 15.7 | 3.0 / 3.0 | 8.5 / 20.5 | 529 / 220 | 0.0069, 0.0049 / 0.0014, 0 | 0.11 / 0.11 |
+| ff_hot | 79.8 / 82.0 | 31.6 / 24.6 | 4.2 / 4.2 | 10.1 / 11.7 | 447 / 384 | 0.0066, 0.0109 / 0.0002, 0 | 0.16 / 0.16 |
+
+The signal at -6 dBFS is 318 mV rms, so 84 dB needs the noise under 20 uV rms in the band. The amplifier's
+noise at the summing nodes is nearly all of it: kT/C of Cs1 and the quantization noise (95.8 dB of SNDR on the
+model with its nominal parameters and no noise) are far below. Where the fitted slew rate is ten times the
+step over tau, the step showed no slewing and the fit is the exponential alone. The capacitor ratios from the
+extracted netlist are k1 = 0.500 and adder weights of 1.527 to 1.528 and 1.886 to 1.890, which give an NTF
+pole radius of 0.486 and an out-of-band gain of 2.00 at every corner.
+
+### Agreement
+
+`model_agreement` runs the whole modulator on transistors from EN to clock 64 with a half-scale DC input,
+through the same netlist, and the model over the same clocks. The model starts from the transistor x1 and x2
+read 1 ns before the rising edge of clock 16, runs without noise, with the offsets measured at that corner,
+and replays the transistor decisions. The decision of clock n is taken at the end of its phase 1 and read at
+the rising edge of clock n + 1. `error_pct` is the largest difference between the two x1 values read 1 ns
+before the rising edges of clocks 17 to 64, over the largest transistor x1 there. In the `.ci/run` above it was 0.36 to
+0.64% at every corner and speed, with the model's x1 within 0.82 mV of the transistors' at clock 64.
+
+### Amplitude and overload
+
+`make sweep` runs the model with the ff_hot parameters of the `.ci/run` above (`tools/sndr_sweep.py`, two
+seeds at each amplitude, outside CI). The SNDR peaks at -1 dBFS, 84.4 dB fast and 86.4 dB economy, and falls
+to 63 dB at 0 dBFS, where the loop overloads. After 512 clocks of a DC input of 1.2 times full scale, x1 and
+x2 are back within 1.1 times their -6 dBFS peaks 10 clocks after the sine returns, and the SNDR over the next
+2^16 clocks is 79.8 dB fast and 81.8 dB economy, as without the overload. `doc/datasheet.md` shows the curve.
+
+## Decimator
+
+`rtl/sinc3_decimator.sv` is a sinc3 decimator of 256 in Hogenauer form, clocked by CLK, with a 26-bit
+two's-complement datapath: the tri-level input needs 2 bits and the filter's gain of 2^24 adds 24, so a
+constant UP gives exactly +2^24 and a constant DN -2^24.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | modulator clock; UP and DN are sampled at its rising edge |
+| en | input | low clears every register at once; its release is synchronised by two flip-flops |
+| up, dn | input | decision: UP high is +1, DN high is -1, neither or both is 0 |
+| data[25:0] | output | signed word, 2^24 times the mean input over the filter's window; held between words |
+| valid | output | high for one clock with each new word |
+
+Clock n is the n-th rising CLK edge after EN rises. The samples of clocks 1 to 16, taken while the modulator
+wakes, never reach a word. The first word, with VALID, comes at clock 784 = 16 + 3 x 256 and holds the filter
+over the samples of clocks 17 to 782; the two clocks between are the integrators' pipeline. A new word follows
+every 256 clocks.
+
+`benches/decimator_tb.sv` runs in Icarus (`benches/decimator_sim`). The loop model with its nominal
+parameters drives the decimator with a 3.3 kHz sine at -6 dBFS for 16 words, and each word is compared with
+the bitstream convolved with the sinc3 impulse response that the bench builds from three 256-sample boxcars.
+UP alone and DN alone for 1296 clocks each must give +2^24 and -2^24, and UP and DN together 0. The reset test
+powers up with every register unknown, drops EN for three clocks in mid-word, for a quarter of a clock, and
+with CLK stopped, and counts every sampling of `data` or `valid` that holds an X or Z from the first time EN
+is low (`unknown_outputs`); the words after each restart are checked against the reference restarted at that
+EN edge. `failures` counts wrong, missing and misplaced words.
+
+`benches/decimator_flow` takes the decimator through the stock OpenROAD flow (`flow/decimator/`) with
+sky130_fd_sc_hd at the fast clock, 195.3125 ns, with a 5% derate. The flow repairs at ss_n40C_1v60 and
+ff_n40C_1v95, and the routed result is then timed with its extracted parasitics at ss_n40C_1v60,
+ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, one at a time. UP and DN are constrained 3 to 10 ns after the
+falling CLK edge, EN is asynchronous and not timed, and DATA and VALID have half a period.
+
 ## Simulation cost
+
+The timings in this section were made on earlier releases, before the low-threshold sinks of ota1, which
+changed six device types and no device count.
 
 Whole-modulator runs at tt, fast mode, half scale, six at a time on 8 cores, each timed by its own user
 CPU time (`tools/spicerun tt` on copies of the deck). The first table is an earlier set of six:
@@ -296,8 +441,8 @@ of the economy clock) set UP and DN together at clock 30 of a tt run.
 ## Design-review records
 
 The reviews of the plan are kept in `doc/design_review.rst`. The switch and amplifier tables below are
-from `make switches` and `make amplifiers` run on this release's cells (schematic, outside CI). The switch
-figures are the first cut's to the ohm, as no switch was resized.
+from `make switches` and `make amplifiers` run on the release before the low-threshold sinks of ota1
+(schematic, outside CI). The switch figures are the first cut's to the ohm, as no switch was resized.
 
 Switch on-resistance (R1), worst case over 0.45 to 1.35 V, from `make switches`, which runs
 `benches/switch_ron.sp` at each corner and crossing:
@@ -322,19 +467,25 @@ reset and averages the last clock:
 | ff_hot_lowv | 114 | 0.59 | 40.1 | 0.59 |
 | ss_cold_rlow | 54.5 | 0.24 | 18.8 | 0.25 |
 
-The ota1 output current stays within a factor of 2 of tt at every corner (0.51 at ss_cold).
+The ota1 output current stays within a factor of 2 of tt at every corner (0.51 at ss_cold). With the sinks of
+this release, `benches/ota_dc.sp` (`tools/spicerun`, outside CI, in a separate working copy) gave 88.4, 44.6
+and 137.0 uA at tt, ss_cold and ff_hot, a ratio of 0.50 at ss_cold.
 
 Adder weights (R7), from `make adder` at tt: x1 1.528, x2 1.888 and threshold 0.501 relative to u, against
 a1/k1 = 1.528, a2/(k1 k2) = 1.888 and 1/2. The lower adder gives -0.501 for its threshold.
 
-Run times (R6, R14), from the `signoff run` of `.ci/run` on this release, eight simulations side by side,
-read from the times of each run's deck and log files:
+Run times (R6, R14, R26), from the `signoff run` of `.ci/run` on this release, eight simulations side by
+side, read from the times of each run's files:
 
 | Bench | Runs in a whole `signoff run` | Minutes per run |
 |---|---|---|
-| modulator | 11 | 7.0 to 10.6 |
-| int1_settle | 6 | 1.3 to 1.4 |
-| powerdown | 3 | 0.8 to 1.0 |
+| modulator | 11 | 8.9 to 14.3 |
+| model_agreement | 6 | 4.1 to 5.6 |
+| decimator_flow | 1 | 3.2, on two threads |
+| int1_settle | 6 | 1.6 to 2.0 |
+| model_sndr | 6 | 1.3 to 1.7 |
+| powerdown | 3 | 1.0 to 1.2 |
+| decimator_sim | 1 | under a second |
 | ota1_loop, ota2_loop, bias_startup, offset | 48 | not timed one by one |
 
 ## Departures from the plan
@@ -355,6 +506,14 @@ read from the times of each run's deck and log files:
   whole modulator cost more than the fine-step source.
 - The ota2 static common-mode error is not within the plan's 5 mV budget: it is 7.6 mV at ss_cold and
   -8.0 mV at ff_hot economy on the extracted core, and 14.6 mV at the ss_hot crossing on the schematic.
+- The noise budget does not hold. The plan put the first integrator's amplifier at 1.1e-10 V^2 in the band
+  (thermal and flicker). With the low-threshold sinks of this release the model takes 2.5e-10 to 1.0e-9 V^2
+  (16 to 32 uV rms) from `.noise`, about half of it flicker and half the sinks' channel noise, so the model's
+  SNDR misses 84 dB in five of the six corner and speed cases (`doc/failures.md`, First-integrator noise).
+- The folding sinks of ota1 and every device on their bias line are low-threshold NMOS, for their lower
+  flicker noise, where the plan had standard devices.
+- The model's comparator offset comes from a ramp of 60 mV over 300 clocks, a fifth of the offset bench's,
+  since without mismatch the offset is under 1 mV. A ramp of 24 mV decided high at its first strobe.
 
 ## Sign-off and tests
 
@@ -365,31 +524,37 @@ with its reason.
 
 | Command | Does |
 |---|---|
-| `make test` | the layout and its finger-merged netlists, unit tests of the modulator post script and of the finger merge, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the layout and its finger-merged netlists, unit tests (modulator post script, finger merge, SNDR, model replay), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | builds ota1, sc1 and int1 from their Magic scripts into `build/layout/` |
 | `make merged` | Magic's netlists of ota1, sc1 and int1 from `signoff extract`, and their finger-merged copies in `build/merged/` |
-| `make plots` | draws `doc/int1_layout.png` from the built int1 |
+| `make plots` | draws `doc/int1_layout.png` from the built int1, and the datasheet's curves (`make curves`) from the model runs and a whole-modulator run of the last `signoff run` at `CURVE_CORNER` |
+| `make sweep` | SNDR against amplitude and recovery from 1.2 times full scale on the model (`tools/sndr_sweep.py`), with the parameters of the last `signoff run` at `CURVE_CORNER` |
+| `make decimator`, `make flow` | the decimator's bench and its OpenROAD flow outside signoff, into `build/decimator` and `build/flow` |
 | `make crossings`, `make mismatch` | the crossing and mismatch runs of the tables above, `JOBS` at a time (`SETS` picks some of the mismatch runs) |
 | `make run` | the whole modulator at tt, fast mode, half scale, with its figures |
 | `make review` | the switch, amplifier, adder and logic benches at the corners and crossings |
 | `.ci/run` | what CI runs on a clean clone: installs what is missing, then `make test` |
 
-The tools are ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `PDK_ROOT`, Python 3 with
-NumPy and pytest, and `signoff`. The last `.ci/run`, on a clean clone of this release (commit 0399ac1,
-the one before this record of it) with an empty HOME and eight cores, took 18.1 minutes (1085 s) of wall
-time and 108.0 CPU-minutes (user plus system time of every process it ran), and ended with SIGNOFF PASS
-for int1 and SIGNOFF OPEN for waltz. Two earlier clean runs of the same netlists, on the shared machine at
-other hours, took 1399 s with 137.8 CPU-minutes and 1231 s with 125.5, and gave the same figures to the
-last digit. The release before the finger-merged netlists took 2067 s and 215.5 CPU-minutes. At the
-highest of the three, 137.8 CPU-minutes, a run would take about 70 minutes on a 2-core machine, inside
-CI's 120.
+The tools are ngspice 45, Magic, netgen and KLayout, Icarus Verilog, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest,
+and `signoff`. The plots also need matplotlib.
 
-Two planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
+The last `.ci/run`, on a clean clone of commit 5c45756 (the code of this release; the commits after it change
+only documents, plots and the Makefile's default corner for the curves) with an empty HOME and eight cores,
+took 27.7 minutes (1661 s) of wall time and 191.3 CPU-minutes (user plus system time of every process it ran),
+and ended with SIGNOFF PASS for int1 and SIGNOFF OPEN for waltz (spec 17 of 19 items, faults 2 of 2). On a
+2-core machine that is about 96 minutes, inside CI's 120. The model, agreement, decimator and flow benches
+added about 60 CPU-minutes to the 108 to 138 of the three clean runs of the release before.
+
+Three planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
 line, so the reference stays in its zero-current state, and the bias_startup row must fail. In
 `sc1_last_column_unwired.patch` the plate-wiring loop of the sc1 script stops one column short, so two Ci1
-units are left unconnected, and LVS of sc1 and int1 must fail (`signoff run signoff/int1.toml`). Both were
-caught in the last `.ci/run`. The fault that moves a model figure and the logic fault are not written yet
-and stand in `signoff/pending`.
+units are left unconnected, and LVS of sc1 and int1 must fail (`signoff run signoff/int1.toml`). In
+`decimator_one_bit_short.patch` the decimator's datapath is 25 bits wide, as for a one-bit input, so a
+full-scale UP word wraps to -2^24 and the decimator bench must fail; the -6 dBFS sine alone does not reach
+the top bit. All three were caught in the last `.ci/run`. The circuit fault that moves a figure of the model
+is judged on the sndr row, which fails without it, so it is not added yet; `signoff/pending` gives the
+candidate and what it did to the model on a patched copy.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures.md`.
