@@ -283,7 +283,7 @@ then integrates u - Vref v. Each integrator step carries:
   integrator's input (kT/C of Cs2 in both phases) and at the quantizer (kT/C of the adder).
 
 The model prints the NTF's pole radius and out-of-band gain from the capacitor ratios it was given (0.486 and
-2.00 for the plan's coefficients).
+2.00 for a1 = 0.7639 and a2 = 0.4721).
 
 ### Parameters
 
@@ -539,12 +539,14 @@ The tools are ngspice 45, Magic, netgen and KLayout, Icarus Verilog, Yosys and O
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest,
 and `signoff`. The plots also need matplotlib.
 
-The last `.ci/run`, on a clean clone of commit 5c45756 (the code of this release; the commits after it change
-only documents, plots and the Makefile's default corner for the curves) with an empty HOME and eight cores,
+A `.ci/run` on a clean clone of commit 5c45756 (the code of this release) with an empty HOME and eight cores
 took 27.7 minutes (1661 s) of wall time and 191.3 CPU-minutes (user plus system time of every process it ran),
-and ended with SIGNOFF PASS for int1 and SIGNOFF OPEN for waltz (spec 17 of 19 items, faults 2 of 2). On a
-2-core machine that is about 96 minutes, inside CI's 120. The model, agreement, decimator and flow benches
-added about 60 CPU-minutes to the 108 to 138 of the three clean runs of the release before.
+and ended with SIGNOFF PASS for int1 and SIGNOFF OPEN for waltz (spec 17 of 19 items, faults 2 of 2). A
+second, on commit d144e74, which added the datasheet, its plots and these records, took 1617 s and 187.8
+CPU-minutes and gave the same values.csv for both configurations. The commits after it change only this
+record. On a 2-core machine 191.3 CPU-minutes is about 96 minutes, inside CI's 120. The model, agreement,
+decimator and flow benches added about 60 CPU-minutes to the 108 to 138 of the three clean runs of the release
+before.
 
 Three planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
