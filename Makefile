@@ -69,19 +69,17 @@ plots: $(LAYOUT)/int1.gds curves
 # the datasheet's curves, from the model runs and a whole-modulator run of the last signoff run
 SPEC := build/signoff/waltz/spec
 CURVE_CORNER ?= ff_hot
-curves: $(RUNS)/sweep.csv
+curves: sweep
 	$(PYTHON) tools/datasheet_plots.py spectrum doc/spectrum.png \
 	  $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_0/bits_1.txt $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_1/bits_1.txt --bin 37 --osr 256
 	$(PYTHON) tools/datasheet_plots.py amplitude doc/sndr_amplitude.png $(RUNS)/sweep.csv
 	$(PYTHON) tools/datasheet_plots.py wakeup doc/wakeup.png $(SPEC)/modulator/$(CURVE_CORNER)_din_0.5_eco_0/modulator.dat
 
 # SNDR against amplitude and overload recovery on the model, with one corner's parameters from the last signoff run
-sweep: $(RUNS)/sweep.csv
-
-$(RUNS)/sweep.csv:
+sweep:
 	mkdir -p $(RUNS)
 	$(PYTHON) tools/sndr_sweep.py $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_0/model.params \
-	  $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_1/model.params $@ | tee $(RUNS)/sweep.txt
+	  $(SPEC)/model_sndr/$(CURVE_CORNER)_eco_1/model.params $(RUNS)/sweep.csv | tee $(RUNS)/sweep.txt
 
 # decimator bench and flow outside signoff
 decimator:

@@ -106,8 +106,8 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def netlist_capacitors(netlist, cell):
-    """MIM instances of one subcircuit as (net, net, w, l, count)."""
+def subcircuit(netlist, cell):
+    """The lines of one subcircuit, lower case and split into words."""
     found, inside = [], False
     with open(netlist) as handle:
         for line in handle:
@@ -116,11 +116,20 @@ def netlist_capacitors(netlist, cell):
                 inside = True
             elif inside and words[:1] == [".ends"]:
                 return found
-            elif inside and len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
-                size = dict(word.split("=") for word in words[4:])
-                count = int(float(size.get("mult", size.get("m", "1"))))
-                found.append((words[1], words[2], float(size["w"]), float(size["l"]), count))
+            elif inside and words:
+                found.append(words)
     raise MeasureError(f"no subcircuit {cell} in {netlist}")
+
+
+def netlist_capacitors(netlist, cell):
+    """MIM instances of one subcircuit as (net, net, w, l, count)."""
+    found = []
+    for words in subcircuit(netlist, cell):
+        if len(words) > 3 and words[3] == "sky130_fd_pr__cap_mim_m3_1":
+            size = dict(word.split("=") for word in words[4:])
+            count = int(float(size.get("mult", size.get("m", "1"))))
+            found.append((words[1], words[2], float(size["w"]), float(size["l"]), count))
+    return found
 
 
 def unit_capacitance(sizes, folder, header):
@@ -142,11 +151,12 @@ def unit_capacitance(sizes, folder, header):
 
 
 def between(capacitors, units, first, second):
-    total = 0.0
-    for net_a, net_b, width, length, count in capacitors:
-        if {net_a.split("_", 1)[-1] if net_a.startswith("xsc_") else net_a,
-                net_b.split("_", 1)[-1] if net_b.startswith("xsc_") else net_b} == {first, second}:
-            total += count * units[(width, length)]
+    # the flat int1 names sc1's own nets xsc_*
+    def local(net):
+        return net[len("xsc_"):] if net.startswith("xsc_") else net
+
+    total = sum(count * units[(width, length)] for net_a, net_b, width, length, count in capacitors
+                if {local(net_a), local(net_b)} == {first, second})
     if total <= 0:
         raise MeasureError(f"no capacitor between {first} and {second}")
     return total
@@ -154,17 +164,8 @@ def between(capacitors, units, first, second):
 
 def wiring(netlist, cell, net):
     """Wiring capacitance on one net of a subcircuit: extracted, or the estimate of a plain level."""
-    total, inside = 0.0, False
-    with open(netlist) as handle:
-        for line in handle:
-            words = line.lower().split()
-            if words[:2] == [".subckt", cell]:
-                inside = True
-            elif inside and words[:1] == [".ends"]:
-                return total
-            elif inside and words and words[0].startswith("c") and net in words[1:3]:
-                total += spice_number(words[3])
-    raise MeasureError(f"no subcircuit {cell} in {netlist}")
+    return sum(spice_number(words[3]) for words in subcircuit(netlist, cell)
+               if words[0].startswith("c") and net in words[1:3])
 
 
 def ratios(folder, header, netlist):
@@ -202,13 +203,18 @@ def last_exit(time, error, level, start, end):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def crossing(time, signal, level, start):
-    index = np.nonzero((time[:-1] >= start) & (signal[:-1] < level) & (signal[1:] >= level))[0]
-    if len(index) == 0:
-        raise MeasureError(f"no rising crossing of {level:.3g} after {start:.3g} s")
-    index = index[0]
+def rising_edges(time, signal, level):
+    index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def crossing(time, signal, level, start):
+    edges = rising_edges(time, signal, level)
+    edges = edges[edges >= start]
+    if len(edges) == 0:
+        raise MeasureError(f"no rising crossing of {level:.3g} after {start:.3g} s")
+    return edges[0]
 
 
 def settled(step, slew, tau, phase):
@@ -368,3 +374,8 @@ def write_parameters(values, path):
     with open(path, "w") as handle:
         for name, value in values.items():
             handle.write(f"{name} {value:.9g}\n")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

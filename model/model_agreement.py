@@ -24,9 +24,7 @@ def transistor_run(path):
     time = table["scale"]
     level = float(np.max(table["clk"])) / 2
     enable = measure.crossing(time, table["en"], level, 0.0)
-    rising = np.nonzero((table["clk"][:-1] < level) & (table["clk"][1:] >= level))[0]
-    edges = time[rising] + (level - table["clk"][rising]) / (table["clk"][rising + 1] - table["clk"][rising]) \
-        * (time[rising + 1] - time[rising])
+    edges = measure.rising_edges(time, table["clk"], level)
     edges = edges[edges > enable]
     if len(edges) < LAST + 1:
         raise measure.MeasureError(f"only {len(edges)} clocks after EN, {LAST + 1} needed")
@@ -95,8 +93,7 @@ def main():
     figures = {"error_pct": error, "x1_peak_v": peak, "offset1_mv": values["offset1"] * 1e3,
                "end_difference_mv": (model_x1[-1] - x1[LAST]) * 1e3}
     figures.update(report)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -75,8 +75,7 @@ def main():
         "noise1_uv": values["noise1"] * 1e6,
     })
     figures.update(report)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -98,6 +98,21 @@ module waltz_model #(
                         :  (size - sr * tau * $exp(-(th - slewing) / tau));
   endfunction
 
+  // one integrating phase of a stage with gain k, finite amplifier gain and
+  // settling; seen is the output at the end of the phase, and state what it
+  // holds once the charge left on the sampling capacitor is gone and the rest
+  // has settled out on the integrating capacitor
+  task automatic integrate(inout real state, output real seen, input real charge,
+                           input real k, input real cp, input real gain, input real sr,
+                           input real tau, input real residual, input real limit);
+    real target, step, reached;
+    target = (state * (1.0 + (1.0 + cp) / gain) + k * charge) / (1.0 + (1.0 + k + cp) / gain);
+    step = target - state;
+    reached = settled(step, sr, tau, tclk_ns / 2.0 - gap_ns) * (1.0 - residual);
+    seen = clip(state + reached, limit);
+    state = clip(target - (step - reached) * k / (1.0 + k + cp), limit);
+  endtask
+
   // parameter file: one "name value" per line, every key required
   task automatic read_parameters(input string path);
     integer file, count, status;
@@ -186,8 +201,7 @@ module waltz_model #(
   end
 
   // phase 1: the second integrator integrates the x1 that Cs2 took at
-  // the end of phase 2; the charge still on Cs1 is lost, the rest of the
-  // first integrator's error settles out on Ci1 while phase 1 lasts
+  // the end of phase 2, and x1 settles to its held state
   always @(posedge clk or negedge en) begin
     if (!en) begin
       clocks = 0;
@@ -198,7 +212,7 @@ module waltz_model #(
       up <= 1'b0;
       dn <= 1'b0;
     end else begin
-      real target, step, reached, sampled_x1;
+      real sampled_x1;
       clocks = clocks + 1;
       if (load) begin
         state1 = x1_load;
@@ -208,21 +222,15 @@ module waltz_model #(
       end
       sampled_x1 = x1 + noise2 * gaussian();
       x1 = state1;
-      if (clocks > RESET_CLOCKS) begin
-        target = (state2 * (1.0 + (1.0 + cp2) / gain2) + k2 * sampled_x1)
-               / (1.0 + (1.0 + k2 + cp2) / gain2);
-        step = target - state2;
-        reached = settled(step, slew2_v_per_ns, tau2_ns, tclk_ns / 2.0 - gap_ns) * (1.0 - residual2);
-        x2 = clip(state2 + reached, xmax2);
-        state2 = clip(target - (step - reached) * k2 / (1.0 + k2 + cp2), xmax2);
-      end
+      if (clocks > RESET_CLOCKS)
+        integrate(state2, x2, sampled_x1, k2, cp2, gain2, slew2_v_per_ns, tau2_ns, residual2, xmax2);
     end
   end
 
   // end of phase 1: strobe, then phase 2 of the first integrator
   always @(negedge clk) begin
     if (en) begin
-      real sum, target, step, reached;
+      real sum;
       sample_u = u;
       sample_noise1 = noise1 * gaussian();
       sum = sample_u + weight1 * x1 + weight2 * x2 + noise_adder * gaussian();
@@ -234,15 +242,9 @@ module waltz_model #(
       up <= (v == 1);
       dn <= (v == -1);
 
-      if (clocks > RESET_CLOCKS) begin
-        target = (state1 * (1.0 + (1.0 + cp1) / gain1)
-                  + k1 * (sample_u + offset1 + sample_noise1 - vref * v))
-               / (1.0 + (1.0 + k1 + cp1) / gain1);
-        step = target - state1;
-        reached = settled(step, slew1_v_per_ns, tau1_ns, tclk_ns / 2.0 - gap_ns) * (1.0 - residual1);
-        x1 = clip(state1 + reached, xmax1);
-        state1 = clip(target - (step - reached) * k1 / (1.0 + k1 + cp1), xmax1);
-      end
+      if (clocks > RESET_CLOCKS)
+        integrate(state1, x1, sample_u + offset1 + sample_noise1 - vref * v,
+                  k1, cp1, gain1, slew1_v_per_ns, tau1_ns, residual1, xmax1);
     end
   end
 
