@@ -543,10 +543,11 @@ A `.ci/run` on a clean clone of commit 5c45756 (the code of this release) with a
 took 27.7 minutes (1661 s) of wall time and 191.3 CPU-minutes (user plus system time of every process it ran),
 and ended with SIGNOFF PASS for int1 and SIGNOFF OPEN for waltz (spec 17 of 19 items, faults 2 of 2). A
 second, on commit d144e74, which added the datasheet, its plots and these records, took 1617 s and 187.8
-CPU-minutes and gave the same values.csv for both configurations. The commits after it change only this
-record. On a 2-core machine 191.3 CPU-minutes is about 96 minutes, inside CI's 120. The model, agreement,
-decimator and flow benches added about 60 CPU-minutes to the 108 to 138 of the three clean runs of the release
-before.
+CPU-minutes and gave the same values.csv for both configurations. The commits after it change this record, and
+share one integrator step between the model's two integrators and one subcircuit reader in `model/measure.py`;
+on the ff_hot parameters of that run the model gave the same bitstreams and the reader the same parameters. On
+a 2-core machine 191.3 CPU-minutes is about 96 minutes, inside CI's 120. The model, agreement, decimator and
+flow benches added about 60 CPU-minutes to the 108 to 138 of the three clean runs of the release before.
 
 Three planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
