@@ -19,6 +19,8 @@ BIAS_LIMIT = 0.02
 FINAL_CLOCKS = 8
 REPORT_CLOCKS = (4, 8, 16)
 GUARD = 1e-9
+LEVELS = {1: "up", 0: "zero", -1: "down"}
+CLASS_MIN_COUNT = 3
 
 
 class MeasureError(Exception):
@@ -105,6 +107,33 @@ def wake_clocks(table, edges):
     return 1 if len(unsettled) == 0 else int(unsettled[-1]) + 2
 
 
+def decision_classes(table, edges, code):
+    """Mean common mode of each decision class from FIRST_CLOCK on, and the spread of those means.
+
+    The common mode read just before rising edge n has been through the phase 2 of the decision read at
+    edge n, and through that of edge n - 1 before it, so the class is that pair of decisions. A class
+    seen fewer than CLASS_MIN_COUNT times is left out.
+    """
+    before = edges - GUARD
+    index = np.arange(FIRST_CLOCK - 1, len(edges))
+    result = {}
+    for name in COMMON_MODES:
+        values = sample(table, name, before)
+        means = []
+        for now, label_now in LEVELS.items():
+            for previous, label_previous in LEVELS.items():
+                members = index[(code[index] == now) & (code[index - 1] == previous)]
+                if len(members) < CLASS_MIN_COUNT:
+                    continue
+                mean = float(np.mean(values[members])) * 1e3
+                result[f"{name}_mv_{label_now}_after_{label_previous}"] = mean
+                means.append(mean)
+        if not means:
+            raise MeasureError(f"no decision class of {name} has {CLASS_MIN_COUNT} clocks")
+        result[f"{name}_class_spread_mv"] = max(means) - min(means)
+    return result
+
+
 def supply_current(table, start, stop):
     inside = (table["time"] >= start) & (table["time"] <= stop)
     time = np.concatenate(([start], table["time"][inside], [stop]))
@@ -130,6 +159,7 @@ def figures(table):
     final = edges[-FINAL_CLOCKS:] - GUARD
     for name in COMMON_MODES:
         result[f"{name}_mv_end"] = float(np.mean(sample(table, name, final))) * 1e3
+    result.update(decision_classes(table, edges, code))
     return result
 
 

@@ -1,4 +1,4 @@
-waltz first integrator noise in its integrating phase
+waltz first integrator noise across Cs1 in its integrating phase
 * phase 2 held: cs1 on the summing nodes with its plates on vcm, cs2 tracking x1
 
 * supply, references, controls
@@ -61,10 +61,13 @@ cx1n x1n vss 70f
 * drags the summing nodes and the cmfb control away from their operating point.
 .option gmin=1e-15
 
+* differential voltage across the Cs1 plates, which is what phase 2 leaves sampled on them
+eplatep platep 0 xsc.top_p xsc.bottom_p 1
+eplate plate platep xsc.bottom_n xsc.top_n 1
+
 .control
-* summing-node noise, the voltage whose charge on Cs1 moves at the end of
-* phase 2; no klu here, since it breaks the noise analysis
-noise v(sp, sn) vbreakp dec 20 1 10G
+* no klu here, since it breaks the noise analysis
+noise v(plate) vbreakp dec 20 1 10G
 setplot noise1
 let density = onoise_spectrum
 set wr_singlescale

@@ -302,7 +302,7 @@ def loop_gain(bench, folder, header, netlist, eco):
 def noise(folder, header, netlist, eco, temp, cs1):
     """Per-clock rms noise at the first integrator's input, in volts.
 
-    kT/C of Cs1 in phase 1, plus the summing-node noise of phase 2 from .noise: the part above the band
+    kT/C of Cs1 in phase 1, plus the noise across the Cs1 plates in phase 2 from .noise: the part above the band
     is sampled and spreads over the Nyquist band, the part inside the band stays there (from half way
     between the two lowest bins, which the SNDR leaves out, to the band edge).
     """
@@ -321,6 +321,7 @@ def noise(folder, header, netlist, eco, temp, cs1):
     return {
         "noise1": math.sqrt(sampling + out_of_band + OSR * in_band),
         "noise_ota_in_band_uv": math.sqrt(out_of_band / OSR + in_band) * 1e6,
+        "noise_ota_in_band_v2": out_of_band / OSR + in_band,
         "noise_sampling_in_band_uv": math.sqrt(sampling / OSR) * 1e6,
     }
 

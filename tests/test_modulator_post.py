@@ -164,3 +164,64 @@ def test_too_few_clocks_fails():
     keep = table["time"] < 100 * PERIOD
     with pytest.raises(post.MeasureError):
         post.figures({name: values[keep] for name, values in table.items()})
+
+
+def class_table(up_values, dn_values, offsets, name="ota1_out_cm"):
+    """Common mode set by the decision at each edge and the one before, from a table of offsets."""
+    table = build(up=pattern(up_values), dn=pattern(dn_values))
+    code = np.array(up_values) - np.array(dn_values)
+    clock = clock_of(table["time"])
+    level = np.zeros(CLOCKS + 2)
+    for n in range(2, 177):
+        level[n] = offsets[(code[n - 1], code[n - 2])]
+    table[name] = level[np.clip(clock, 0, CLOCKS + 1)]
+    return table
+
+
+def cycle(values, count=176):
+    return [values[n % len(values)] for n in range(count)]
+
+
+UP_CYCLE = cycle([1, 1, 0, 0, 0, 0])
+DN_CYCLE = cycle([0, 0, 0, 1, 0, 0])
+
+
+def test_class_means_of_known_pattern():
+    offsets = {(1, 1): 4e-3, (1, 0): 1e-3, (0, 1): -2e-3, (0, 0): 0.0, (-1, 0): -3e-3, (0, -1): 2e-3}
+    result = post.figures(class_table(UP_CYCLE, DN_CYCLE, offsets))
+    assert result["ota1_out_cm_mv_up_after_up"] == pytest.approx(4.0)
+    assert result["ota1_out_cm_mv_up_after_zero"] == pytest.approx(1.0)
+    assert result["ota1_out_cm_mv_zero_after_up"] == pytest.approx(-2.0)
+    assert result["ota1_out_cm_mv_down_after_zero"] == pytest.approx(-3.0)
+    assert result["ota1_out_cm_mv_zero_after_down"] == pytest.approx(2.0)
+    assert result["ota1_out_cm_class_spread_mv"] == pytest.approx(7.0)
+    assert result["ota2_in_cm_class_spread_mv"] == pytest.approx(0.0)
+    assert "ota1_out_cm_mv_down_after_up" not in result
+
+
+def test_class_means_follow_swapped_decisions():
+    offsets = {(1, 1): 4e-3, (1, 0): 1e-3, (0, 1): -2e-3, (0, 0): 0.0, (-1, 0): -3e-3, (0, -1): 2e-3}
+    swapped = {(-a, -b): value for (a, b), value in offsets.items()}
+    result = post.figures(class_table(DN_CYCLE, UP_CYCLE, swapped, "ota2_out_cm"))
+    assert result["ota2_out_cm_mv_down_after_down"] == pytest.approx(4.0)
+    assert result["ota2_out_cm_mv_up_after_zero"] == pytest.approx(-3.0)
+    assert result["ota2_out_cm_class_spread_mv"] == pytest.approx(7.0)
+
+
+def test_class_spread_doubles_with_ripple():
+    offsets = {(1, 1): 4e-3, (1, 0): 1e-3, (0, 1): -2e-3, (0, 0): 0.0, (-1, 0): -3e-3, (0, -1): 2e-3}
+    double = {key: 2 * value for key, value in offsets.items()}
+    single = post.figures(class_table(UP_CYCLE, DN_CYCLE, offsets))["ota1_out_cm_class_spread_mv"]
+    twice = post.figures(class_table(UP_CYCLE, DN_CYCLE, double))["ota1_out_cm_class_spread_mv"]
+    assert twice == pytest.approx(2 * single)
+
+
+def test_class_needs_decision_columns(tmp_path):
+    table = class_table(UP_CYCLE, DN_CYCLE, {key: 0.0 for key in
+                                             [(1, 1), (1, 0), (0, 1), (0, 0), (-1, 0), (0, -1)]})
+    names = [name for name in post.COLUMNS if name != "dn"]
+    data = np.column_stack([table[name] for name in names])
+    with open(tmp_path / "modulator.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data)
+    assert post.main(["post", str(tmp_path)]) == 1
