@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot ff_hot_lowv ss_cold_rlow
 JOBS ?= 4
 
-.PHONY: setup run test unit signoff pending layout merged plots curves sweep decimator flow review switches amplifiers adder logic crossings mismatch lock clean
+.PHONY: setup run test unit signoff pending layout merged plots curves sweep decimator flow review switches amplifiers adder logic noise crossings mismatch lock clean
 
 setup:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
@@ -102,6 +102,10 @@ adder:
 
 logic:
 	for corner in $(CORNERS) ss_hot; do echo "== $$corner"; RUNDIR=$(RUNS) tools/spicerun $$corner benches/logic_check.sp tclk_ns=195.3125; done
+
+# each device's share of ota1's in-band noise across Cs1, schematic
+noise:
+	for corner in tt ff_hot; do for eco in 0 1; do $(PYTHON) tools/noise_budget.py $$corner $$eco $(RUNS)/noise_budget; done; done | tee $(RUNS)/noise_budget.txt
 
 # crossings of supply, temperature and passives, and device mismatch with fixed seeds
 crossings:
