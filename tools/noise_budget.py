@@ -112,8 +112,9 @@ def run(corner, eco, folder):
         name = f"ota1_noise_{part}"
         text = deck.replace(NOISE_LINE, f"noise v(plate) vbreakp dec 20 {start:.6g} {stop:.6g} 1\n"
                             "setplot noise2\nset width=300\nprint all > summary.txt\nsetplot noise1")
-        os.makedirs(folder, exist_ok=True)
-        path = os.path.join(folder, name + ".sp")
+        decks = os.path.join(folder, "decks", f"{corner}_eco{eco}")
+        os.makedirs(decks, exist_ok=True)
+        path = os.path.join(decks, name + ".sp")
         with open(path, "w") as handle:
             handle.write(text)
         result = subprocess.run([os.path.join(ROOT, "tools", "spicerun"), corner, path, f"eco={eco}"],
