@@ -143,11 +143,12 @@ proc from_ota {x y} {
     return [list [expr {$ota_origin + $x}] [expr {$y - $ota_y1}]]
 }
 
-# channel tracks, ota1 side first
-set tracks {OUTP OUTN sn sp VDD VSS VCMI VCM P1 P1B}
+# channel levels, ota1 side first
+# A pair shares a level, its two wires mirror images about the centre of ota1 and the buses of sc1.
+set levels {{OUTP OUTN} {sp sn} VDD VSS VCMI VCM P1 P1B}
 set y [expr {$ota_y2 - $ota_y1 + 1.2}]
-foreach name $tracks {
-    set track($name) $y
+foreach level $levels {
+    foreach name $level {set track($name) $y}
     set y [expr {$y + 1.2}]
 }
 set sc_bottom [grid [expr {$y + 0.2}]]
@@ -160,35 +161,14 @@ getcell ota1
 identify xota
 
 # ota1 pins up to the channel
-# Each source is the point where a net leaves ota1 on metal3, and the channel carries it on metal4.
+# Each source is a point where a net leaves ota1 on metal3, and the channel carries it on metal4.
+# A net that ota1 carries on both sides leaves from both, so that it passes the two halves alike.
 set sources [dict create]
-foreach {net pin} {OUTP OUTP sn INP sp INN VCMI VCMI VDD VDD VSS VSS} {
+foreach {net pin} {OUTP OUTP OUTN OUTN sn INP sp INN VCMI VCMI VCM VCM VDD VDD VSS VSS} {
     lassign [centre [pin ota $pin]] x y
-    dict set sources $net [list $x [column_top $ota $x $y]]
+    dict lappend sources $net [list $x [column_top $ota $x $y]]
+    if {$net in {VCMI VCM VDD VSS}} {dict lappend sources $net [list [expr {-$x}] [column_top $ota [expr {-$x}] $y]]}
 }
-
-# ota1 outn leaves one column out, mirroring outp, since inn sits above it
-lassign [centre [pin ota OUTN]] x y
-set top [column_top $ota $x $y]
-set jog [expr {$top - 2.0}]
-set mirror [expr {-[lindex [centre [pin ota OUTP]] 0]}]
-lassign [from_ota $x $jog] ax ay
-lassign [from_ota $mirror $jog] bx by
-via via2 $ax $ay
-rect m2 [expr {$ax - 0.14}] [expr {$ay - 0.19}] [expr {$bx + 0.14}] [expr {$ay + 0.19}]
-via via2 $bx $by
-dict set sources OUTN [list $mirror $jog]
-
-# vcm leaves east on metal2, which ota1 does not use near its sides
-lassign [centre [pin ota VCM]] x y
-set mid [expr {($y + [column_top $ota $x $y]) / 2.0}]
-set out [expr {$ota_x2 + 1.2}]
-lassign [from_ota $x $mid] ax ay
-lassign [from_ota $out $mid] bx by
-via via2 $ax $ay
-rect m2 [expr {$ax - 0.14}] [expr {$ay - 0.19}] [expr {$bx + 0.14}] [expr {$ay + 0.19}]
-via via2 $bx $by
-dict set sources VCM [list $out $mid]
 
 # p1 and p1b leave on their own metal4 branches, west and east
 foreach {net side out} [list P1 west [expr {$ota_x1 - 1.4}] P1B east [expr {$ota_x2 + 2.2}]] {
@@ -200,22 +180,36 @@ foreach {net side out} [list P1 west [expr {$ota_x1 - 1.4}] P1B east [expr {$ota
     rect m4 $ax $ay1 [expr {$bx + ($side eq "west" ? -0.2 : 0.2)}] $ay2
     lassign [from_ota $out $y] bx by
     via via3 $bx $by
-    dict set sources $net [list $out $y]
+    dict set sources $net [list [list $out $y]]
 }
 
 # channel wires to the edge of sc1
+# A wire of a pair runs from its source to its bus; any other wire runs the whole width.
 set targets {OUTP OUTP sn SN sp SP OUTN OUTN VDD VDD VSS VSS VCMI VCMI VCM VCM P1 P1 P1B P1B}
+set reach 0
 foreach {net target} $targets {
-    lassign [dict get $sources $net] x y
-    lassign [from_ota $x $y] fx fy
+    lassign [from_sc {*}[centre [pin sc $target]]] ex ey
+    set ends($net) [list $ex]
+    foreach source [dict get $sources $net] {lappend ends($net) [lindex [from_ota {*}$source] 0]}
+    foreach x $ends($net) {set reach [expr {max($reach, abs($x - $ota_origin))}]}
+}
+foreach {net target} $targets {
     set label [pin sc $target]
     lassign [from_sc {*}[centre $label]] ex ey
     set edge [expr {$sc_bottom + 0.5}]
     set width [expr {$net in {VDD VSS} ? 0.8 : 0.5}]
-    rect m3 [expr {$fx - 0.21}] $fy [expr {$fx + 0.21}] $track($net)
-    via via3 $fx $track($net)
-    rect m4 [expr {min($fx, $ex) - 0.2}] [expr {$track($net) - $width / 2.0}] \
-        [expr {max($fx, $ex) + 0.2}] [expr {$track($net) + $width / 2.0}]
+    set x1 [expr {$ota_origin - $reach}]
+    set x2 [expr {$ota_origin + $reach}]
+    if {$net in [join [lsearch -all -inline $levels {* *}]]} {
+        set x1 [tcl::mathfunc::min {*}$ends($net)]
+        set x2 [tcl::mathfunc::max {*}$ends($net)]
+    }
+    foreach source [dict get $sources $net] {
+        lassign [from_ota {*}$source] fx fy
+        rect m3 [expr {$fx - 0.21}] $fy [expr {$fx + 0.21}] $track($net)
+        via via3 $fx $track($net)
+    }
+    rect m4 [expr {$x1 - 0.2}] [expr {$track($net) - $width / 2.0}] [expr {$x2 + 0.2}] [expr {$track($net) + $width / 2.0}]
     via via3 $ex $track($net)
     rect m3 [expr {$ex - 0.21}] $track($net) [expr {$ex + 0.21}] $edge
     if {[lindex $label 0] eq "metal4"} {
@@ -223,7 +217,7 @@ foreach {net target} $targets {
     } else {
         via via2 $ex $edge
     }
-    set wire($net) [list [expr {($fx + $ex) / 2.0}] $track($net) $width]
+    set wire($net) [list [expr {($x1 + $x2) / 2.0}] $track($net) $width]
 }
 
 # ports and probes

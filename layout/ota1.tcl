@@ -6,20 +6,22 @@ set netlist [file join [file dirname $here] cells ota1.spice]
 # An item is an instance, NAME* for its mirror image, pair:A:B for two devices interdigitated on one
 # diffusion, or dummy:NAME for one finger of NAME with every terminal on its source.
 # An instance named more than once has its fingers shared out among its places.
+# Each row is a mirror image about the centre line from its ends inwards, up to a middle of unpaired
+# devices: the router pairs two nets that sit at mirror-image places in every row.
 set floorplan {
     {{- xcrp xcsp xcsn* xcrn*}}
     {{p:VSS xroutpn xs2a xs1a* xs2c xs1c* xmcm xrcn xs1g xs2g* xs1e xs2e* xroutnn*}}
     {{n:VDD xroutpp xs2b xs1b* xs2d xs1d* xmcd xrcp xs1h xs2h* xs1f xs2f* xroutnp*}}
     {{p:VSS xrapn xrbpn xrpxn xrpxe xpdn xpdin xpdrn xpdfn* xrnxn* xrbnn* xrann*}}
     {{n:VDD xrapp xrbpp xrpxp xrpx xpdp1 xpdp2 xpdip xpdrp xpdfp* xrnxp* xrbnp* xranp*}}
-    {{p:VSS xrnx xmcn1 xmcn2 xmnbq xmnbn pair:xmsp:xmsn xrpxs xmrps}}
-    {{p:VSS xmonp xmcp xmfnp xmrn1 xmrn2 xmfnn* xmcnn* xmonn*}}
+    {{p:VSS xrnx xmcn2 xmnbn pair:xmsp:xmsn xmrps xmnbq xrpxs}}
+    {{p:VSS xmonp xmcp xmfnp xmrn1 xmrn2 xmcn1 xmfnn* xmcnn* xmonn*}}
     {{- xccap xrzap xrzbp xccbp xccbn* xrzbn* xrzan* xccan*}}
     {{n:VDD xmopp} {n:AP xmfpp} {n:RP xmrp2} {n:VDD xmrp1} {n:AN xmfpn*} {n:VDD xmopn*}}
-    {{n:VDD xmb0 xmpbn pair:xmtcp:xmtcn pair:xmtfp:xmtfn xmpcn}}
-    {{n:VDD xrnxe xrnxs xmtail xmrns}}
-    {{p:VSS xrinpn} {n:TAIL dummy:xm1n xm1n xm1p xm1p* xm1n* dummy:xm1n*} {p:VSS xrinnn*}}
-    {{n:VDD xrinpp} {n:TAIL dummy:xm1p xm1p xm1n xm1n* xm1p* dummy:xm1p*} {n:VDD xrinnp*}}
+    {{n:VDD xmb0 xmtcp xmtcn pair:xmtfp:xmtfn xmtcp* xmtcn* xmpbn}}
+    {{n:VDD xrnxe xrnxs xmtail xmpcn xmrns}}
+    {{p:VSS xrinnn} {n:TAIL dummy:xm1p xm1p xm1n xm1p* xm1n* dummy:xm1n*} {p:VSS xrinpn*}}
+    {{n:VDD xrinnp} {n:TAIL dummy:xm1n xm1n xm1p xm1n* xm1p* dummy:xm1p*} {n:VDD xrinpp*}}
 }
 set supplies {VDD VSS}
 set phases {P1 P1B P2 P2B RST RSTB}
@@ -144,12 +146,29 @@ proc new_unit {def kind terms order flip anchor} {
     set bbox [layer_bbox $def *]
     if {$kind eq "cap"} {lset bbox 3 [expr {[lindex $bbox 3] + 1.6}]}
     if {$flip} {set order [lreverse $order]}
+    # the kit's mim cell has its bottom-plate contact on one side, so its mirror image is drawn flipped
+    set sense [expr {$flip && $kind eq "cap" ? -1 : 1}]
     array set unit [list $id,def $def $id,kind $kind $id,terms $terms $id,order $order \
-        $id,bbox $bbox $id,anchor $anchor]
+        $id,bbox $bbox $id,anchor $anchor $id,sense $sense]
     return $id
 }
 
-proc mos_unit {model wf l nf stripnets gate flip} {
+# stubs dealt out in turn from {term count ...}
+proc deal {counts} {
+    set order {}
+    while {[llength $counts]} {
+        set next {}
+        foreach {i n} $counts {
+            if {$n < 1} continue
+            lappend order $i
+            if {$n > 1} {lappend next $i [expr {$n - 1}]}
+        }
+        set counts $next
+    }
+    return $order
+}
+
+proc mos_unit {model wf l nf stripnets gate flip {paired 0}} {
     set def [magic::gencell_makecell sky130::$model w $wf l $l nf $nf guard 0 topc 1 botc 0]
     lassign [layer_bbox $def ndiffc,pdiffc] cx0 cy0 cx1 cy1
     lassign [layer_bbox $def polycont] px0 py0 px1 py1
@@ -164,8 +183,9 @@ proc mos_unit {model wf l nf stripnets gate flip} {
         lappend order 1
     }
 
+    # A flipped unit takes its nets from the other end, so that a mirror image keeps each net's bar.
     set nets {}
-    foreach net $stripnets {if {$net ni $nets} {lappend nets $net}}
+    foreach net [expr {$flip ? [lreverse $stripnets] : $stripnets}] {if {$net ni $nets} {lappend nets $net}}
     set lo [expr {$cy0 + 0.13}]
     set hi [expr {$cy1 - 0.13}]
     set count [llength $nets]
@@ -176,21 +196,42 @@ proc mos_unit {model wf l nf stripnets gate flip} {
     } else {
         set step [expr {($hi - $lo) / ($count - 1)}]
     }
+    set bars {}
+    set middle [expr {($cx0 + $cx1) / 2.0}]
     set level 0
     foreach net $nets {
         set xs {}
         for {set k 0} {$k <= $nf} {incr k} {
             if {[lindex $stripnets $k] eq $net} {lappend xs [expr {$cx0 + 0.085 + $k * $dx}]}
         }
+        if {$paired && $level > 0} {
+            # the two drains change bars at the centre, so that the pair is its own mirror image
+            lappend bars [list $net [lmap x $xs {if {$x < $middle} {set x} continue}] $level]
+            lappend bars [list $net [lmap x $xs {if {$x > $middle} {set x} continue}] [expr {3 - $level}]]
+        } else {
+            lappend bars [list $net $xs $level]
+        }
+        incr level
+    }
+    foreach bar $bars {
+        lassign $bar net xs level
         # one stub for every 15 um of bar keeps the bar drop under a millivolt
         set span [expr {[lindex $xs end] - [lindex $xs 0]}]
         lappend terms [list $net m2 [expr {$hi - $level * $step}] [lindex $xs 0] [lindex $xs end] \
             [expr {1 + int($span / 15.0)}] $xs]
-        incr level
     }
 
     set first [llength $order]
-    if {$nf == 1 && [llength $terms] - $first == 2} {
+    if {$paired} {
+        # west half, middle, then the west half's mirror image with the two drains exchanged
+        lassign [lmap term [lrange $terms $first end] {lindex $term 5}] sources west_a - west_b
+        lassign [list $first [expr {$first + 1}] [expr {$first + 2}] [expr {$first + 3}] [expr {$first + 4}]] \
+            source a_west a_east b_west b_east
+        set west [deal [list $a_west $west_a $source [expr {$sources / 2}] $b_west $west_b]]
+        if {$sources % 2} {lappend order $source}
+        set image [dict create $source $source $a_west $b_east $b_west $a_east]
+        set order [concat $west $order [lmap i [lreverse $west] {dict get $image $i}]]
+    } elseif {$nf == 1 && [llength $terms] - $first == 2} {
         global guarded
         set rank [lmap net $nets {expr {$net in $guarded ? [lsearch $guarded $net] : 99}}]
         if {[lindex $rank 0] == [lindex $rank 1]} {
@@ -207,20 +248,11 @@ proc mos_unit {model wf l nf stripnets gate flip} {
             }
         }
     } else {
-        set left {}
-        for {set i $first} {$i < [llength $terms]} {incr i} {
-            lappend left $i [lindex $terms $i 5]
-        }
-        while {[llength $left]} {
-            set next {}
-            foreach {i n} $left {
-                lappend order $i
-                if {$n > 1} {lappend next $i [expr {$n - 1}]}
-            }
-            set left $next
-        }
+        set counts {}
+        for {set i $first} {$i < [llength $terms]} {incr i} {lappend counts $i [lindex $terms $i 5]}
+        lappend order {*}[deal $counts]
     }
-    return [new_unit $def mos $terms $order [expr {$flip && $nf > 1}] $yc]
+    return [new_unit $def mos $terms $order $flip $yc]
 }
 
 proc cap_unit {name flip} {
@@ -266,7 +298,7 @@ proc device_units {item fingers} {
                 lappend strips [expr {$k % 2 == 0 ? $sa : ($k % 4 == 1 ? $da : $db)}]
             }
             return [list [mos_unit [model $a] [finger_width $a] [param $a l] \
-                [expr {2 * $nf}] $strips $ga 0]]
+                [expr {2 * $nf}] $strips $ga 0 1]]
         }
         return [concat [device_units $a [param $a nf]] [device_units $b* [param $b nf]]]
     }
@@ -371,7 +403,7 @@ foreach groups $rows {
         set width [expr {$width + $w}]
     }
     set width [expr {$width + ([llength $groups] - 1) * $group_gap}]
-    set x [grid [expr {-$width / 2.0}]]
+    set x [expr {-$width / 2.0}]
     set placed {}
     foreach group $groups {
         lassign $group well ids
@@ -380,7 +412,7 @@ foreach groups $rows {
         if {$well ne "-"} {set x [expr {$x + $ring_margin + $ring_outer}]}
         foreach id $ids {
             lassign $unit($id,bbox) bx0 by0 bx1 by1
-            set unit($id,x) [grid [expr {$x + $unit($id,width) / 2.0 - ($bx0 + $bx1) / 2.0}]]
+            set unit($id,x) [grid [expr {$x + $unit($id,width) / 2.0 - $unit($id,sense) * ($bx0 + $bx1) / 2.0}]]
             set unit($id,row) $row_index
             set n [llength $unit($id,order)]
             set slots {}
@@ -422,6 +454,26 @@ foreach groups $rows {
     incr row_index
 }
 
+# mirror pairs
+# Two nets pair when every stub of each has a stub of the other at its mirror-image place.
+set seen [dict create]
+foreach row_stubs $stubs {
+    foreach stub $row_stubs {
+        lassign $stub net x
+        set image -
+        foreach other $row_stubs {
+            if {abs([lindex $other 1] + $x) < 0.02} {set image [lindex $other 0]; break}
+        }
+        dict lappend seen $net $image
+    }
+}
+set partner [dict create]
+dict for {net images} $seen {
+    set image [lsort -unique $images]
+    if {$net in $supplies || $net in $phases || [llength $image] != 1 || $image in [list $net -]} continue
+    if {[lsort -unique [dict get $seen $image]] eq [list $net]} {dict set partner $net $image}
+}
+
 # trunks in the side corridors
 set span [dict create]
 set side [dict create]
@@ -444,62 +496,98 @@ dict for {net range} $span {
     }
 }
 
+proc mean {xs} {return [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]}
+
+# A pair's two trunks take one lane, west and east. Any other net has a trunk on each side, so that both
+# halves of the cell pass it alike. A signal port's trunk runs up to the top, where int1 takes it.
+set nets {}
+set clocked {}
+dict for {net range} $span {
+    lassign $range c0 c1
+    if {$c0 == $c1 && $net ni $ports} continue
+    set east $net
+    if {[dict exists $partner $net]} {
+        set east [dict get $partner $net]
+        set lean [expr {[mean [dict get $side $net]] - [mean [dict get $side $east]]}]
+        if {$lean > 0 || ($lean == 0 && $net > $east)} continue
+        lassign [dict get $span $east] e0 e1
+        set c0 [expr {min($c0, $e0)}]
+        set c1 [expr {max($c1, $e1)}]
+    }
+    if {$net in $ports && $net ni $phases} {set c1 [llength $rows]}
+    lappend [expr {$net in $phases ? "clocked" : "nets"}] [list $net $east $c0 $c1]
+}
+# phase trunks run outermost, behind a second vss trunk, so no signal trunk lies beside them
+if {[llength $clocked]} {set clocked [concat {{VSS VSS 0 0}} [lsort -integer -index 2 $clocked]]}
+set lane_list {}
+set lane_nets [dict create]
+foreach stage [list [lsort -integer -index 2 $nets] $clocked] {
+    set first [llength $lane_list]
+    foreach entry $stage {
+        lassign $entry west east c0 c1
+        set width [expr {$west in $supplies ? 1.0 : 0.34}]
+        set lane -1
+        if {$west ni $supplies} {
+            for {set i $first} {$i < [llength $lane_list]} {incr i} {
+                lassign [lindex $lane_list $i] w end
+                if {$w == $width && $end < $c0} {set lane $i; break}
+            }
+        }
+        if {$lane < 0} {
+            lappend lane_list [list $width $c1]
+            set lane [expr {[llength $lane_list] - 1}]
+        } else {
+            lset lane_list $lane 1 $c1
+        }
+        dict lappend lane_nets $lane $west $east
+    }
+}
+# 2 um keeps the trunks clear of the MiM plates at the row ends (capm.11)
+set x [expr {max(-$row_left, $row_right) + 2.0}]
 set trunks [dict create]
-foreach corridor {left right} {
-    set nets {}
-    set clocked {}
-    dict for {net range} $span {
-        if {[lindex $range 0] == [lindex $range 1] && $net ni $ports} continue
-        set xs [dict get $side $net]
-        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        # a long phase line has a trunk on each side, so both halves of the cell cross it alike
-        set both [expr {$net in $supplies || ($net in $phases && [lindex $range 0] != [lindex $range 1])}]
-        if {$both || ($corridor eq "left") == ($mean <= 0)} {
-            if {$net in $phases} {
-                lappend clocked [list $net {*}$range]
-            } else {
-                lappend nets [list $net {*}$range]
-            }
-        }
+set i 0
+foreach lane $lane_list {
+    set w [lindex $lane 0]
+    set center [grid [expr {$x + $w / 2.0}]]
+    foreach {west east} [dict get $lane_nets $i] {
+        dict lappend trunks $west [list [expr {-$center}] $w]
+        dict lappend trunks $east [list $center $w]
     }
-    # phase trunks run outermost, behind a second vss trunk, so no signal trunk lies beside them
-    if {[llength $clocked]} {set clocked [concat {{VSS 0 0}} [lsort -integer -index 1 $clocked]]}
-    set lane_list {}
-    foreach stage [list [lsort -integer -index 1 $nets] $clocked] {
-        set first [llength $lane_list]
-        foreach entry $stage {
-            lassign $entry net c0 c1
-            set width [expr {$net in $supplies ? 1.0 : 0.34}]
-            set lane -1
-            if {$net ni $supplies} {
-                for {set i $first} {$i < [llength $lane_list]} {incr i} {
-                    lassign [lindex $lane_list $i] w end
-                    if {$w == $width && $end < $c0} {set lane $i; break}
-                }
-            }
-            if {$lane < 0} {
-                lappend lane_list [list $width $c1]
-                set lane [expr {[llength $lane_list] - 1}]
-            } else {
-                lset lane_list $lane 1 $c1
-            }
-            dict lappend lane_nets($corridor) $lane $net
-        }
-    }
-    # 2 um keeps the trunks clear of the MiM plates at the row ends (capm.11)
-    set x [expr {$corridor eq "left" ? $row_left - 2.0 : $row_right + 2.0}]
-    set sign [expr {$corridor eq "left" ? -1 : 1}]
-    set i 0
-    foreach lane $lane_list {
-        set w [lindex $lane 0]
-        set center [grid [expr {$x + $sign * $w / 2.0}]]
-        foreach net [dict get $lane_nets($corridor) $i] {dict lappend trunks $net [list $center $w]}
-        set x [expr {$x + $sign * ($w + $lane_space)}]
-        incr i
-    }
+    set x [expr {$x + $w + $lane_space}]
+    incr i
 }
 
 # tracks in each channel
+# the first lane from first on of width w in which every segment {a b ...} is free, taken
+proc take {first w segments} {
+    global lanes track_space
+    for {set i $first} {$i < [llength $lanes]} {incr i} {
+        lassign [lindex $lanes $i] lw taken
+        set free [expr {$lw == $w}]
+        foreach {a b} $segments {
+            foreach {ta tb} $taken {
+                if {$a < $tb + $track_space && $ta < $b + $track_space} {set free 0}
+            }
+        }
+        if {$free} {
+            lset lanes $i 1 [concat $taken $segments]
+            return $i
+        }
+    }
+    lappend lanes [list $w $segments]
+    return [expr {[llength $lanes] - 1}]
+}
+
+# Pair tracks run lowest, first in lanes that are their own mirror images, then a vss shield, then each
+# pair whose tracks cross the centre line in two lanes of its own below another shield. Every pair track
+# thus sees the same on both sides. The other signals, the supplies and the phases lie above.
+set shield_a 1e9
+set shield_b -1e9
+foreach trunk [dict get $trunks VSS] {
+    lassign $trunk tx tw
+    set shield_a [expr {min($shield_a, $tx - $tw / 2.0 - 0.2)}]
+    set shield_b [expr {max($shield_b, $tx + $tw / 2.0 + 0.2)}]
+}
 set row_index 0
 foreach row_stubs $stubs {
     set extent [dict create]
@@ -512,7 +600,7 @@ foreach row_stubs $stubs {
             dict set extent $net [list $x $x]
         }
     }
-    set intervals {}
+    set intervals [dict create]
     dict for {net ab} $extent {
         lassign $ab a b
         set w [expr {$net in $supplies ? 0.8 : 0.34}]
@@ -523,33 +611,62 @@ foreach row_stubs $stubs {
                 set b [expr {max($b, $tx + $tw / 2.0)}]
             }
         }
-        lappend intervals [list $net [expr {$a - 0.2}] [expr {$b + 0.2}] $w]
+        dict set intervals $net [list [expr {$a - 0.2}] [expr {$b + 0.2}] $w]
     }
-    # phase tracks take the lowest lanes, a supply track parts them from the signal tracks
-    set groups [dict create 0 {} 1 {} 2 {}]
-    foreach entry [lsort -real -index 1 $intervals] {
+
+    set mirrored {}
+    set crossing {}
+    set groups [dict create signal {} supply {} phase {}]
+    set west_first [lmap net [dict keys $intervals] {list $net [lindex [dict get $intervals $net] 0]}]
+    foreach entry [lsort -real -index 1 $west_first] {
         set net [lindex $entry 0]
-        dict lappend groups [expr {$net in $phases ? 0 : ($net in $supplies ? 1 : 2)}] $entry
-    }
-    set lanes {}
-    foreach entry [concat {*}[dict values $groups]] {
-        lassign $entry net a b w
-        set group [expr {$net in $phases}]
-        set lane -1
-        if {$net ni $supplies} {
-            for {set i 0} {$i < [llength $lanes]} {incr i} {
-                lassign [lindex $lanes $i] lw end lgroup
-                if {$lw == $w && $lgroup == $group && $end + $track_space < $a} {set lane $i; break}
+        lassign [dict get $intervals $net] a b w
+        if {[dict exists $partner $net]} {
+            set east [dict get $partner $net]
+            lassign [dict get $intervals $east] ea eb
+            if {$a > $ea || ($a == $ea && $net > $east)} continue
+            if {$b + $track_space < $ea} {
+                lappend mirrored [list $net $a $b $east $ea $eb]
+            } else {
+                lappend crossing [list $net $a $b $east $ea $eb]
             }
-        }
-        if {$lane < 0} {
-            lappend lanes [list $w $b $group]
-            set lane [expr {[llength $lanes] - 1}]
         } else {
-            lset lanes $lane 1 $b
+            dict lappend groups [expr {$net in $phases ? "phase" : ($net in $supplies ? "supply" : "signal")}] $net
         }
-        lappend track($row_index) [list $net $a $b $w $lane]
     }
+
+    set lanes {}
+    set tracks {}
+    foreach pair $mirrored {
+        lassign $pair west a b east ea eb
+        set lane [take 0 0.34 [list $a $b $ea $eb]]
+        lappend tracks [list $west $a $b 0.34 $lane] [list $east $ea $eb 0.34 $lane]
+    }
+    if {[llength $mirrored] + [llength $crossing]} {
+        lappend tracks [list VSS $shield_a $shield_b 0.34 [take [llength $lanes] 0.34 {}]]
+        foreach pair $crossing {
+            lassign $pair west a b east ea eb
+            lappend tracks [list $west $a $b 0.34 [take [llength $lanes] 0.34 {}]]
+            lappend tracks [list $east $ea $eb 0.34 [take [llength $lanes] 0.34 {}]]
+            lappend tracks [list VSS $shield_a $shield_b 0.34 [take [llength $lanes] 0.34 {}]]
+        }
+        # the shield is the vss track, unless vss alone would part the phases from the signals
+        set supply [dict get $groups supply]
+        if {[llength $supply] > 1 || ![llength [dict get $groups phase]]} {
+            dict set groups supply [lsearch -all -inline -not $supply VSS]
+        }
+    }
+    # a supply track parts the phase tracks from the signal tracks
+    foreach group {signal supply phase} {
+        set first [llength $lanes]
+        foreach net [dict get $groups $group] {
+            lassign [dict get $intervals $net] a b w
+            if {$group eq "supply"} {set first [llength $lanes]}
+            lappend tracks [list $net $a $b $w [take $first $w [list $a $b]]]
+        }
+    }
+    set track($row_index) $tracks
+
     set offset $channel_margin
     set lane_y {}
     foreach lane $lanes {
@@ -605,12 +722,19 @@ foreach id [lsort -dictionary [array names unit *,def]] {
     set row $unit($id,row)
     set ox $unit($id,x)
     set oy [grid [expr {$row_center($row) - $unit($id,anchor)}]]
+    set sense $unit($id,sense)
     box values 0 0 0 0
-    getcell $unit($id,def) child 0 0 parent [um $ox] [um $oy]
+    if {$sense < 0} {
+        getcell $unit($id,def) child 0 0 parent [um $ox] [um $oy] h
+    } else {
+        getcell $unit($id,def) child 0 0 parent [um $ox] [um $oy]
+    }
 
     set index 0
     foreach term $unit($id,terms) {
         lassign $term net layer y xa xb count vias
+        lassign [lsort -real [list [expr {$sense * $xa}] [expr {$sense * $xb}]]] xa xb
+        if {$layer eq "m2"} {set vias [lmap v $vias {expr {$sense * $v}}]}
         set y [expr {$oy + $y}]
         set xs {}
         foreach t $unit($id,order) x $unit($id,slots) {if {$t == $index} {lappend xs $x}}
@@ -720,10 +844,8 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
 }
 dict for {net trunk_list} $trunks {
     lassign [dict get $reach $net] lo hi
-    if {$net in $supplies} {
-        set lo 0.4
-        set hi [expr {$cell_top - 0.6}]
-    }
+    if {$net in $supplies} {set lo 0.4}
+    if {$net in $ports && $net ni $phases} {set hi [expr {$cell_top - 0.6}]}
     dict set foot $net [expr {$lo - 0.4}]
     foreach trunk $trunk_list {
         lassign $trunk x w
@@ -737,12 +859,9 @@ flatten ota1
 load ota1
 set index 0
 foreach port $ports {
-    set trunk_list [dict get $trunks $port]
-    if {$port in $phases && [llength $trunk_list] > 1} {
-        # the reset ports stay on the sides int1 takes them from, rst east and rstb west
-        set trunk_list [lsort -real -index 0 $trunk_list]
-        if {$port eq "RST"} {set trunk_list [lreverse $trunk_list]}
-    }
+    # a port with a trunk on each side is labelled on the west one, but for rst, which int1 takes from the east
+    set trunk_list [lsort -real -index 0 [dict get $trunks $port]]
+    if {$port eq "RST"} {set trunk_list [lreverse $trunk_list]}
     lassign [lindex $trunk_list 0] x w
     set y [dict get $foot $port]
     box values [um [expr {$x - $w / 2.0}]] [um $y] [um [expr {$x + $w / 2.0}]] [um [expr {$y + 0.6}]]

@@ -145,24 +145,29 @@ foreach pair $gates {
 }
 
 # buses between the array and the switches
+# A vss shield at the bus pitch on each side gives outp and outn the same neighbours.
 set buses {OUTP SP top_p bottom_p bottom_n top_n SN OUTN}
-set y [expr {$row_y + $height / 2.0 + 2.0}]
+set y [expr {$row_y + $height / 2.0 + 4.0}]
 foreach name [lreverse $buses] {
     set bus_y($name) [expr {$y + 0.7}]
     set y [expr {$y + 2.0}]
 }
-set array_y [grid [expr {$y + 1.1}]]
+set shield_y [list [expr {$bus_y([lindex $buses end]) - 2.0}] [expr {$bus_y([lindex $buses 0]) + 2.0}]]
+set array_y [grid [expr {$y + 3.1}]]
 select cell xdummy0
 move to 0um ${array_y}um
 select clear
 
 # capacitor array, two active rows in a ring of dummies
-set columns {cip cin csp csn cin cip cip cin csn csp cin cip}
+# Each capacitor's units lie about the centre, and an n column has the neighbours of a p column with p and n exchanged.
+set columns {cip cin csp csn cin cip cin cip csn csp cip cin}
 set column_count [expr {[llength $columns] + 2}]
+set mirrored [expr {$column_count / 2}]
 foreach group {cip cin csp csn} {set used($group) 0}
 for {set column 0} {$column < $column_count} {incr column} {
     for {set row 0} {$row < 4} {incr row} {
-        set ux [expr {$column * $pitch_x}]
+        # 1.6 um more between the halves keeps the two middle contact straps apart (m5.2)
+        set ux [expr {$column * $pitch_x + ($column < $mirrored ? 0 : 1.6)}]
         set uy [expr {$array_y + $row * $pitch_y}]
         set cell_x($column) $ux
         set cell_y($row) $uy
@@ -180,10 +185,22 @@ for {set column 0} {$column < $column_count} {incr column} {
         if {[dict exists $devices $instance]} {set size $instance}
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance \
             w [param $size w] l [param $size l]
+        set instance_at($column,$row) $instance
     }
 }
 set half [expr {$cap_h / 2.0}]
 set strip [expr {$cap_w - 0.26}]
+
+# the east half is the mirror image of the west half, with its contact strips on the west side of each unit
+for {set column 0} {$column < $column_count} {incr column} {
+    set contact_x($column) [expr {$cell_x($column) + ($column < $mirrored ? $strip : $cap_w - $strip)}]
+    if {$column < $mirrored} continue
+    for {set row 0} {$row < 4} {incr row} {
+        select cell $instance_at($column,$row)
+        sideways
+        select clear
+    }
+}
 set east [expr {$cell_x([expr {$column_count - 1}]) + $cap_w}]
 set bus_end [expr {$cell_x([expr {$column_count - 2}]) + $cap_w + 0.8}]
 
@@ -191,14 +208,14 @@ set bus_end [expr {$cell_x([expr {$column_count - 2}]) + $cap_w + 0.8}]
 set last [expr {$column_count - 1}]
 foreach row {0 3} {
     set yc [expr {$cell_y($row) + $half}]
-    rect m4 [expr {$cell_x(0) + $half}] [expr {$yc - 1.0}] [expr {$cell_x($last) + $strip}] [expr {$yc + 1.0}]
+    rect m4 [expr {$cell_x(0) + $half}] [expr {$yc - 1.0}] [expr {$cell_x($last) + $half}] [expr {$yc + 1.0}]
 }
 foreach column [list 0 $last] {
     set xc [expr {$cell_x($column) + $half}]
     rect m4 [expr {$xc - 1.0}] [expr {$cell_y(0) + $half}] [expr {$xc + 1.0}] [expr {$cell_y(3) + $half}]
     foreach row {1 2} {
         set yc [expr {$cell_y($row) + $half}]
-        rect m4 $xc [expr {$yc - 1.0}] [expr {$cell_x($column) + $strip}] [expr {$yc + 1.0}]
+        rect m4 $xc [expr {$yc - 1.0}] $contact_x($column) [expr {$yc + 1.0}]
     }
 }
 set xc [expr {$cell_x($last) + $half}]
@@ -211,6 +228,9 @@ via via2 [expr {$xc - 0.5}] $line_y(VSS)
 foreach name $buses {
     rect m4 0 [expr {$bus_y($name) - 0.4}] $bus_end [expr {$bus_y($name) + 0.4}]
 }
+foreach y $shield_y {
+    rect m4 0 [expr {$y - 0.4}] [expr {$xc + 1.0}] [expr {$y + 0.4}]
+}
 
 # plates down to the buses on metal5
 # The plate and the contact strip are contacts inside the device, so each via4 sits in the gap
@@ -220,9 +240,11 @@ for {set column 1} {$column < $last} {incr column} {
     set plate [expr {$cell_x($column) + $half}]
     set contact [expr {$cell_x($column) + $strip}]
     rect m4 [expr {$plate - 2.0}] [expr {$cell_y(1) + $half}] [expr {$plate + 2.0}] [expr {$cell_y(2) + $half}]
+    if {$column >= $mirrored} {set contact $contact_x($column)}
     rect m4 [expr {$contact - 0.24}] [expr {$cell_y(1) + $half}] [expr {$contact + 0.24}] [expr {$cell_y(2) + $half}]
-    rect m5 [expr {$plate - 0.8}] [expr {$bus_y($unit_top($column)) - 0.71}] [expr {$plate + 0.8}] [expr {$gap_y + 0.71}]
-    rect m5 [expr {$contact - 0.8}] [expr {$bus_y($unit_bottom($column)) - 0.71}] [expr {$contact + 0.8}] [expr {$gap_y + 0.71}]
+    # each strap crosses every bus and both shields, so that the p and n buses see the same crossings
+    rect m5 [expr {$plate - 0.8}] [expr {[lindex $shield_y 0] - 1.2}] [expr {$plate + 0.8}] [expr {$gap_y + 0.71}]
+    rect m5 [expr {$contact - 0.8}] [expr {[lindex $shield_y 0] - 1.2}] [expr {$contact + 0.8}] [expr {$gap_y + 0.71}]
     via via4 $plate $gap_y
     via via4 $contact $gap_y
     via via4 $plate $bus_y($unit_top($column))
@@ -279,7 +301,8 @@ foreach pair $gates {
         set name [set $side]
         via via2 $xs $bar_y($side)
         if {[lsearch $buses $name] >= 0} {
-            rect m3 [expr {$xs - 0.21}] $bar_y($side) [expr {$xs + 0.21}] $bus_y($name)
+            # each riser runs up past the top shield, as each strap runs down past the bottom one
+            rect m3 [expr {$xs - 0.21}] $bar_y($side) [expr {$xs + 0.21}] [expr {[lindex $shield_y 1] + 1.2}]
             via via3 $xs $bus_y($name)
         } else {
             rect m3 [expr {$xs - 0.21}] $line_y($name) [expr {$xs + 0.21}] $bar_y($side)

@@ -75,24 +75,27 @@ into `build/layout/`, and `make plots` draws `doc/int1_layout.png` from the buil
 
 | Cell | Floorplan |
 |---|---|
-| ota1 | input pair as a common-centroid quad (ABBA over BAAB) with a dummy at each end in one n-well tied to TAIL; folding sinks, cascodes, top sources and class-AB devices as mirrored halves; Miller capacitors and nulling resistors beside the output devices; CMFB capacitors and switches at the far end; PMOS bodies on VDD, TAIL, AP, AN and RP in wells of their own; phase lines in their own lanes with supply tracks between them and the signal lanes |
-| sc1 | Cs1 (4 units a side) and Ci1 (8 units a side) in one array of 625 fF units about a common centre with a ring of 32 dummy units on VSS; top plates on the summing and sampling nodes; switches in one row below the buses; top_p and top_n wells of their own |
-| int1 | sc1 turned a quarter and placed above ota1, with sp, sn, OUTP and OUTN on mirrored metal4 tracks through a 12 um channel |
+| ota1 | input pair as a common-centroid quad (ABAB over BABA, so that each row is its own mirror image with the two devices exchanged) with a dummy at each end in one n-well tied to TAIL; folding sinks, cascodes, top sources and class-AB devices as mirrored halves, the interdigitated pairs with their drain bars exchanged at the centre; every row a mirror image from its ends inwards; two nets at mirror-image places in every row are a pair, whose trunks share a lane west and east and whose tracks run as mirror images in the lowest lanes of a channel under a VSS shield (a pair whose tracks cross the centre line takes two lanes below a shield of its own); every other net has a trunk on each side; Miller capacitors and nulling resistors beside the output devices; CMFB capacitors and switches at the far end; PMOS bodies on VDD, TAIL, AP, AN and RP in wells of their own; phase lines in their own lanes with supply tracks between them and the signal lanes |
+| sc1 | Cs1 (4 units a side) and Ci1 (8 units a side) in one array of 625 fF units about a common centre with a ring of 32 dummy units on VSS, the east half the west half's mirror image with p and n exchanged for Ci1; top plates on the summing and sampling nodes; switches in one row below the buses; buses between two VSS shields, every plate strap and switch riser crossing all of them; top_p and top_n wells of their own |
+| int1 | sc1 turned a quarter and placed above ota1, with sp and sn, OUTP and OUTN on mirror-image metal4 tracks through a 10 um channel, and VDD, VSS, VCMI and VCM taken from both sides of ota1 on tracks across its whole width |
 
 `signoff run signoff/int1.toml` judges the drawn core: Magic and KLayout DRC, netgen LVS, extraction and
 the row `ota1_pm` on the bench `int1_drawn`, which holds ota1 and sc1 alone with the bias cell's current,
 VCMI and VBCM at each corner and speed (taken from the `ota1_loop` runs and keyed on temperature) and Cs2 as
-kit MIM capacitors. The figures below are from the `signoff run` of `.ci/run` on this release.
+kit MIM capacitors. The figures below are from `signoff run signoff/int1.toml` on this layout.
 
 | Cell | Area (um2) | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|
-| ota1 | 26392 | 0, 0 | 99 devices, 16 ports match |
-| sc1 | 36112 | 0, 0 | 48 devices, 24 ports match |
-| int1 | 76641 | 0, 0 | 147 devices, 28 ports match |
+| ota1 | 33391 | 0, 0 | 99 devices, 16 ports match |
+| sc1 | 37468 | 0, 0 | 48 devices, 24 ports match |
+| int1 | 85711 | 0, 0 | 147 devices, 28 ports match |
 
 Wiring capacitance of the extracted int1 (`signoff extract signoff/int1.toml int1`, capacitors summed per
-net) is 366 fF on sp, 369 fF on sn and 547 fF on each output. About 30 fF of each Ci1 unit is Magic's
-count of metal4 over metal3 under the MIM top plate, which the MIM model already holds. The schematic
+net) is 387 fF on sp and on sn and 578 fF on each output. About 31 fF of each Ci1 unit is Magic's
+count of metal4 over metal3 under the MIM top plate, which the MIM model already holds: 246 fF of sp's
+387 fF, and 246 + 43 + 5 fF of an output's 578 fF under Ci1, the Miller and the CMFB sense capacitors.
+`python3 tools/net_symmetry.py build/extracted/int1.spice` prints each pair's summed capacitance and the
+sense node's coupling to the two outputs; the unit tests hold them within 2 fF and 1 fF. The schematic
 estimate that the layout replaces was 25 fF on each summing node and 105 fF on each output. Magic extracts
 one device per finger, 444 devices in int1 against 147 in the schematic; the finger-merged copy that
 the modulator runs simulate holds 147 again (Simulation cost).
@@ -512,6 +515,8 @@ side, read from the times of each run's files:
   SNDR misses 84 dB in five of the six corner and speed cases (`doc/failures.md`, First-integrator noise).
 - The folding sinks of ota1 and every device on their bias line are low-threshold NMOS, for their lower
   flicker noise, where the plan had standard devices.
+- The ota1 input quad is ABAB over BABA rather than ABBA over BAAB. It is still common-centroid, and each
+  row is its own mirror image with the two devices exchanged, so INP and INN, FP and FN are mirror pairs.
 - The model's comparator offset comes from a ramp of 60 mV over 300 clocks, a fifth of the offset bench's,
   since without mismatch the offset is under 1 mV. A ramp of 24 mV decided high at its first strobe.
 
@@ -524,7 +529,7 @@ with its reason.
 
 | Command | Does |
 |---|---|
-| `make test` | the layout and its finger-merged netlists, unit tests (modulator post script, finger merge, SNDR, model replay), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the layout and its finger-merged netlists, unit tests (modulator post script, finger merge, net symmetry of the drawn int1, SNDR, model replay), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | builds ota1, sc1 and int1 from their Magic scripts into `build/layout/` |
 | `make merged` | Magic's netlists of ota1, sc1 and int1 from `signoff extract`, and their finger-merged copies in `build/merged/` |
 | `make plots` | draws `doc/int1_layout.png` from the built int1, and the datasheet's curves (`make curves`) from the model runs and a whole-modulator run of the last `signoff run` at `CURVE_CORNER` |
