@@ -50,6 +50,10 @@ cl2n outn2 0 0.4p
 .save @m.xota1.xmtail.msky130_fd_pr__pfet_01v8[id] @m.xota2.xmtail.msky130_fd_pr__pfet_01v8[id]
 .save @m.xota1.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xota2.xmfpp.msky130_fd_pr__pfet_01v8_lvt[vds]
 .save @m.xota1.xmfnp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota2.xmfnp.msky130_fd_pr__nfet_01v8_lvt[vds]
+.save @m.xota1.xmsp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota1.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xota1.xmsn.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xota1.xmsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+.save @m.xota1.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcp.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xota1.xmcnn.msky130_fd_pr__nfet_01v8[vds] @m.xota1.xmcnn.msky130_fd_pr__nfet_01v8[vdsat]
 .tran 0.2n {24*tclk} 0 {tclk/200}
 
 * averages over the last clock, twenty clocks after reset
@@ -70,6 +74,20 @@ meas tran ota1_float_n_vds avg ota1_fn from=$&t0 to=$&t1
 meas tran ota1_tail_ua avg ota1_tail from=$&t0 to=$&t1
 meas tran ota1_out_cm_mv avg ota1_ocm from=$&t0 to=$&t1
 meas tran ota1_in_cm_mv avg ota1_icm from=$&t0 to=$&t1
+
+* saturation margins of the folding sinks and cascodes, the lower side of each pair
+let ota1_sp = 1e3*(@m.xota1.xmsp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xota1.xmsp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ota1_sn = 1e3*(@m.xota1.xmsn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xota1.xmsn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let ota1_cp = 1e3*(@m.xota1.xmcp.msky130_fd_pr__nfet_01v8[vds] - @m.xota1.xmcp.msky130_fd_pr__nfet_01v8[vdsat])
+let ota1_cn = 1e3*(@m.xota1.xmcnn.msky130_fd_pr__nfet_01v8[vds] - @m.xota1.xmcnn.msky130_fd_pr__nfet_01v8[vdsat])
+meas tran ota1_sp_mv avg ota1_sp from=$&t0 to=$&t1
+meas tran ota1_sn_mv avg ota1_sn from=$&t0 to=$&t1
+meas tran ota1_cp_mv avg ota1_cp from=$&t0 to=$&t1
+meas tran ota1_cn_mv avg ota1_cn from=$&t0 to=$&t1
+let ota1_sink_margin_mv = (ota1_sp_mv + ota1_sn_mv)/2 - abs(ota1_sp_mv - ota1_sn_mv)/2
+let ota1_cascode_margin_mv = (ota1_cp_mv + ota1_cn_mv)/2 - abs(ota1_cp_mv - ota1_cn_mv)/2
+echo "ota1_sink_margin_mv = $&ota1_sink_margin_mv"
+echo "ota1_cascode_margin_mv = $&ota1_cascode_margin_mv"
 
 let ota2_iq = 1e6*@m.xota2.xmopp.msky130_fd_pr__pfet_01v8_lvt[id]
 let ota2_tail = 1e6*@m.xota2.xmtail.msky130_fd_pr__pfet_01v8[id]

@@ -14,12 +14,15 @@ set floorplan {
     {{n:VDD xroutpp xs2b xs1b* xs2d xs1d* xmcd xrcp xs1h xs2h* xs1f xs2f* xroutnp*}}
     {{p:VSS xrapn xrbpn xrpxn xrpxe xpdn xpdin xpdrn xpdfn* xrnxn* xrbnn* xrann*}}
     {{n:VDD xrapp xrbpp xrpxp xrpx xpdp1 xpdp2 xpdip xpdrp xpdfp* xrnxp* xrbnp* xranp*}}
+    {{- xrsp xrbn xrycn xrrpx xrsn*}}
+    {{p:VSS xmnbf xmnbfq xmnbt xmnbtq}}
     {{p:VSS xrnx xmcn2 xmnbn pair:xmsp:xmsn xmrps xmnbq xrpxs}}
     {{p:VSS xmonp xmcp xmfnp xmrn1 xmrn2 xmcn1 xmfnn* xmcnn* xmonn*}}
     {{- xccap xrzap xrzbp xccbp xccbn* xrzbn* xrzan* xccan*}}
     {{n:VDD xmopp} {n:AP xmfpp} {n:RP xmrp2} {n:VDD xmrp1} {n:AN xmfpn*} {n:VDD xmopn*}}
-    {{n:VDD xmb0 xmtcp xmtcn pair:xmtfp:xmtfn xmtcp* xmtcn* xmpbn}}
+    {{n:VDD xmpbn xmtcp xmtcn pair:xmtfp:xmtfn xmtcp* xmtcn* xmpbn*}}
     {{n:VDD xrnxe xrnxs xmtail xmpcn xmrns}}
+    {{n:VDD xmpbf xmb0 xmbt}}
     {{p:VSS xrinnn} {n:TAIL dummy:xm1p xm1p xm1n xm1p* xm1n* dummy:xm1n*} {p:VSS xrinpn*}}
     {{n:VDD xrinnp} {n:TAIL dummy:xm1n xm1n xm1p xm1n* xm1p* dummy:xm1p*} {n:VDD xrinpp*}}
 }
@@ -144,7 +147,13 @@ proc new_unit {def kind terms order flip anchor} {
     global unit_count unit
     set id u[incr unit_count]
     set bbox [layer_bbox $def *]
-    if {$kind eq "cap"} {lset bbox 3 [expr {[lindex $bbox 3] + 1.6}]}
+    if {$kind eq "cap"} {
+        # room for the 1.34 um of capm.11 between a bottom plate and the next metal3
+        lset bbox 0 [expr {[lindex $bbox 0] - 1.4}]
+        lset bbox 1 [expr {[lindex $bbox 1] - 1.4}]
+        lset bbox 2 [expr {[lindex $bbox 2] + 1.4}]
+        lset bbox 3 [expr {[lindex $bbox 3] + 1.6}]
+    }
     if {$flip} {set order [lreverse $order]}
     # the kit's mim cell has its bottom-plate contact on one side, so its mirror image is drawn flipped
     set sense [expr {$flip && $kind eq "cap" ? -1 : 1}]

@@ -190,3 +190,32 @@ reaches 21 nV/sqrt(Hz) at the summing node for each sink at 10 MHz (ff_hot), so 
 takes about 4e-10 V^2 in the band. Lowering both needs a changed first stage: a smaller share of sink current
 against the pair's, and chopping of the first integrator, which the specification names as later work. The
 sndr row stays in `signoff/pending` with the best figure.
+
+## Degenerated first stage
+
+The first stage of ota1 was changed for noise: a wider input pair (w=200, l=1) at 120 uA a side, folding
+sinks at 180 uA on res_high_po degeneration dropping 0.11 V at ff_hot, and Miller capacitors of 1.3 pF. The
+runs below were made on the schematic with `tools/spicerun` and `tools/noise_budget.py`.
+
+- Degenerated, the replica sink of the floating PMOS (xmrps) fell into triode at ss_cold (vds 0.051 V,
+  6.6 uA for 7.8 uA), because VFP sits near 0.1 V there and leaves no room for the drop. It now mirrors a
+  reference line of its own (VBF), cascoded so that the reference sees the same low vds. The first,
+  uncascoded VBF diode cost 8% of the output quiescent current.
+- With 1.5 kOhm nulling resistors and 1.0 pF the economy phase margin at ss_cold was 53.5 degrees: in economy
+  the output devices' 2/gm is 3 to 6 kOhm, so the zero moved to the right half plane near crossover.
+  2 kOhm gave 59.6 degrees, and 3 kOhm with 1.2 pF gave 65 degrees but put the fast-mode zero below crossover
+  at ff_hot. 2.5 kOhm with 1.3 pF keeps at least 63.9 degrees in economy and the zero above crossover in
+  fast mode.
+- Wake-up took 4, 9 and 3 clocks at tt, ss_cold and ff_hot. The 480 um tail gate on the IB line delayed the
+  sinks at ss_cold, so the tail moved 0.38 V at reset release and the larger pair kicked the summing nodes by
+  -38 mV. The tail now takes its gate from a diode of its own fed from VBF, and the VBN reference current is
+  doubled to 24 uA. Moving the power-down detector to VBF and leaving the tail unclamped gave 3, 6 and 2
+  clocks, with the bias 1.99% from its final value at clock 2 at ff_hot against the 2% criterion.
+- The sink's saturation margin in economy is 41 to 49 mV against the 50 mV aimed at. A narrower cascode
+  replica gained only about 5 mV at ss_cold and was not kept.
+- The cascode-replica resistor was first given the name of the CMFB control reset switch, xrcn. ngspice
+  accepted both, since the MOS and the resistor inside the two kit subcircuits expand to elements of
+  different names, and only the layout script stopped on the duplicate. The resistor is now xrycn.
+- Drawn with the 1.3 pF Miller units, the metal3 stubs under each unit came 0.57 um from its bottom plate
+  (capm.11 and capm.2b, 1.34 and 1.2 um). Each MIM unit of ota1 now keeps 1.4 um of room on its sides and
+  below.
