@@ -257,3 +257,54 @@ model and decimator) were reviewed again against the specification.
      - Mirrored lanes (R28); the README splits each total into wiring and the part under the MIM units.
      - ``tests/test_net_symmetry.py``.
 
+   * - R36
+     - An error pair with a capacitor at its output adds a second integrator to a common-mode loop whose Miller
+       output stage already integrates: margins of -13, -18 and -23 degrees at ss_cold, tt and ff_hot, and
+       still -3 to -5 degrees with 1 to 5 pF.
+     - serious
+     - Not built in the release. The attempt in ota2 used a proportional path beside an integral one
+       (``doc/failures.md``, CMFB with gain in ota2).
+     - A common-mode loop bench opened at the sensed level; not in the release.
+   * - R37
+     - A lag zero at a fixed resistor does not follow economy, where the pair's gm falls to a quarter: 32.9
+       degrees at ss_cold and a common-mode swing of +0.72 to -0.70 V in an economy transient.
+     - serious
+     - Not built. The ota2 attempt's zero scales with IB.
+     - As R36.
+   * - R38
+     - An error-pair output parked at VSS and charged by the pair alone leaves the controlled top sources off
+       after reset: the output common mode at +0.72 V (ss_cold) and +1.07 V (ff_hot) at clocks 4 and 5.
+     - serious
+     - Not built. The ota2 attempt precharged its integral node from a 48 uA replica in reset and still woke
+       in 11 clocks at ss_cold, which is why it was set aside.
+     - ``modulator`` wake-up at every corner.
+   * - R39
+     - With a 0.2 V degeneration drop the sink cascode is in triode at ff_hot (vds 0.109 V against vdsat
+       0.146 V) and at ff, 1.62 V, 85 C.
+     - moderate
+     - The drop is 0.11 V at ff_hot, and the cascode replica carries a matching resistor.
+     - ``benches/ota_dc.sp`` prints vds - vdsat of sink and cascode (``make amplifiers``): at least 67 mV in
+       fast mode at every corner and crossing, 41 to 49 mV in economy.
+   * - R40
+     - The planned pair reaches gm/Id 10.6 at tt, 2.3 to 2.5 times the old gm rather than 4 to 6, while Cc
+       doubles and the slew rate falls to 45 V/us at ss_cold.
+     - moderate
+     - A wider pair (w=200) at 120 uA a side and a 240 uA tail, with 1.3 pF Miller capacitors.
+     - ``int1_settle`` on the extracted core at every corner.
+   * - R41
+     - With the old 4.9 kOhm nulling resistors the zero falls at 36 MHz, inside the new loop bandwidth.
+     - minor
+     - 2.5 kOhm, between twice 1/gm of the output devices in fast mode and in economy.
+     - ``ota1_loop`` on the extracted core.
+   * - R42
+     - The noise target holds with margin, but the 1/Cc argument covers the first stage only, and the poly
+       resistors show no flicker in the kit's model.
+     - minor
+     - ``doc/noise_budget.md`` states both.
+     - ``make noise``.
+   * - R43
+     - The control device's drain and its load reference differ by 0.2 to 0.34 V, and an error-pair tail at
+       VBCM (0.746 V at ss_cold) has 36 mV of headroom.
+     - minor
+     - Not built. The ota2 attempt compared at VCMI instead.
+     - ``make amplifiers``, ``make mismatch``.

@@ -219,3 +219,31 @@ runs below were made on the schematic with `tools/spicerun` and `tools/noise_bud
 - Drawn with the 1.3 pF Miller units, the metal3 stubs under each unit came 0.57 um from its bottom plate
   (capm.11 and capm.2b, 1.34 and 1.2 um). Each MIM unit of ota1 now keeps 1.4 um of room on its sides and
   below.
+
+## CMFB with gain in ota2
+
+A common-mode loop with gain was tried in ota2 first, since ota2 is not drawn. The runs were made on the
+schematic with `tools/spicerun`; the design is not in the release, whose ota2 keeps its single control
+device.
+
+- An error pair driving the control device through a lag network (a capacitor with a series resistor at its
+  output) needed more than 20 pF for a usable zero, because the common-mode plant crosses over near 30 MHz.
+  The loop was rebuilt as a proportional path (a pair comparing the sensed level with VCMI, mirrored into
+  sinks at AP and AN) and an integral path (a pair with a cascoded mirror load into a 4 pF node that drives
+  a second set of sinks). Its zero scales with IB, so it follows ECO. A new bench that opens the loop at the
+  sensed level gave 63 to 68 degrees at tt, ss_cold and ff_hot in both speeds, where the single control
+  device gives 21 to 39 degrees when cut the same way.
+- A loop bench closed through 1 TOhm let the input common mode follow the output, which made a positive inner
+  loop through the input pair. A conductance of fclk Cs2 to ground for the common mode fixed the bench.
+- Ratios of unequal devices moved by 3 to 6% between corners, because the kit shifts the corner threshold by
+  total width. Every mirror of the attempt was rebuilt from repeated unit devices.
+- Ten mismatch seeds at ss_cold latched one amplifier with its output at +720 mV: the new sinks can only let
+  go of a fifth of the tail current. Two small devices that turn the tail current into AP and AN once the
+  input pair is cut off removed the latch. The static error sigma was then 1.13 mV at ss_cold and 1.06 mV at
+  ff_hot (10 seeds), within the 3.3 mV aimed at, but the mean missed 3 mV at the ff corners (3.4 to 5.6 mV),
+  from switching rather than the DC loop.
+- At ss_cold in fast mode the whole modulator woke in 11 clocks against 7 with the single control device.
+  Reset ends 3.25 clocks after EN while the bias is still arriving, the outputs fight their reset switches,
+  and the slow integral path (62 mV/us) overshoots after release. A faster precharge of the integral node
+  and reset boosts of unit devices brought it from 21 to 11 clocks, not below 8. The attempt was set aside
+  because it loses a wake-up that the release meets.
