@@ -67,7 +67,7 @@ plots: $(LAYOUT)/int1.gds curves
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT)/int1.gds doc/int1_layout.png
 
 # the datasheet's curves, from the model runs and a whole-modulator run of the last signoff run
-SPEC := build/signoff/waltz/spec
+SPEC := $(CURDIR)/build/signoff/waltz/spec
 CURVE_CORNER ?= ff_hot
 curves: sweep
 	$(PYTHON) tools/datasheet_plots.py spectrum doc/spectrum.png \

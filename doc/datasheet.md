@@ -25,9 +25,9 @@ takes a fixed number of clocks.
 
 | Mode | CLK | Signal band | Amplifier bias | Supply current at tt |
 |---|---|---|---|---|
-| fast (ECO low) | 5.12 MHz | 10 kHz | 1 | 0.760 mA |
-| economy (ECO high) | 1.28 MHz | 2.5 kHz | 1/4 | 0.221 mA |
-| off (EN low) | running or stopped | | off | 103 nA at 85 C (tt), 667 nA at 85 C (ff) |
+| fast (ECO low) | 5.12 MHz | 10 kHz | 1 | 0.950 mA |
+| economy (ECO high) | 1.28 MHz | 2.5 kHz | 1/4 | 0.270 mA |
+| off (EN low) | running or stopped | | off | 104 nA at tt, 85 C; 669 nA at ff, 85 C |
 
 ## Timing
 
@@ -64,40 +64,42 @@ the decimator.
 
 ## Performance
 
-Every row of the specification, from the `signoff run` of `.ci/run` on this release (commit 5c45756), with its
+Every row of the specification, from the `signoff run` of `.ci/run` on this release (commit 38c1446), with its
 worst figure over the sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot:
 ff, 1.98 V, 85 C, low R and C) and both speeds. The first integrator (ota1, sc1) is its extracted layout in
 every row that holds it; the other blocks are schematics with junction areas and estimated wire loads.
 
 | Row | Limit | Worst figure | Corner, speed | Source |
 |---|---|---|---|---|
-| ota1 open-loop DC gain | ≥ 46 dB | 74.0 dB | ff_hot, fast | extracted |
-| ota1 loop phase margin with its load | ≥ 55 deg | 61.2 deg | ss_cold, economy | extracted |
+| ota1 open-loop DC gain | ≥ 46 dB | 84.6 dB | ff_hot, fast | extracted |
+| ota1 loop phase margin with its load | ≥ 55 deg | 58.1 deg | ss_cold, economy | extracted |
 | ota2 loop phase margin with its load | ≥ 55 deg | 63.2 deg | ss_cold, economy | schematic |
-| first integrator settling to 0.05%, fast | ≤ 75 ns | 50.8 ns | ff_hot | extracted |
-| first integrator settling to 0.05%, economy | ≤ 300 ns | 190.8 ns | ff_hot | extracted |
-| bias current after a supply ramp | ≥ 1 uA | 4.10 uA | ss_cold | schematic |
-| wake-up | ≤ 8 clocks | 177 clocks, not met | ff_hot, fast | transistors, extracted core |
+| first integrator settling to 0.05%, fast | ≤ 75 ns | 36.8 ns | ss_cold | extracted |
+| first integrator settling to 0.05%, economy | ≤ 300 ns | 173.5 ns | ss_cold | extracted |
+| bias current after a supply ramp | ≥ 1 uA | 4.09 uA | ss_cold | schematic |
+| wake-up | ≤ 8 clocks | 177 clocks, not met | ss_cold economy, ff_hot both | transistors, extracted core |
 | bitstream mean, half scale, clocks 16 to 175 | 0.48 to 0.52 | 0.506 | ss_cold, both | transistors, extracted core |
-| bitstream mean, negative half scale | -0.52 to -0.48 | -0.494 | tt, economy | transistors, extracted core |
-| bitstream mean with mismatch, 3 seeds | 0.48 to 0.52 | 0.494 | tt, fast | transistors, extracted core |
-| supply current, fast | ≤ 1.6 mA | 0.760 mA | tt | transistors, extracted core |
-| supply current, economy | ≤ 0.45 mA | 0.221 mA | tt | transistors, extracted core |
-| SNDR at -6 dBFS | ≥ 84 dB | 79.8 dB, not met | ff_hot, fast | model |
-| model against transistors, sampled x1 | ≤ 5% of peak | 0.64% | tt, economy | model and transistors, extracted core |
+| bitstream mean, negative half scale | -0.52 to -0.48 | -0.494 | tt, both | transistors, extracted core |
+| bitstream mean with mismatch, 3 seeds | 0.48 to 0.52 | 0.500 | tt, fast | transistors, extracted core |
+| supply current, fast | ≤ 1.6 mA | 0.950 mA | tt | transistors, extracted core |
+| supply current, economy | ≤ 0.45 mA | 0.270 mA | tt | transistors, extracted core |
+| SNDR at -6 dBFS | ≥ 84 dB | 89.6 dB | ff_hot, economy | model |
+| model against transistors, sampled x1 | ≤ 5% of peak | 0.53% | tt, fast | model and transistors, extracted core |
 | decimator words that differ from the reference | 0 | 0 | | logic, Icarus |
 | decimator outputs unknown after reset | 0 | 0 | | logic, Icarus |
 | decimator routing violations | 0 | 0 | | routed layout, sky130_fd_sc_hd |
 | decimator setup slack, 5% derate | ≥ 0 ns | 76.79 ns | ss_n40C_1v60 | routed layout |
 | decimator hold slack, 5% derate | ≥ 0 ns | 0.210 ns | ff_n40C_1v95 | routed layout |
-| SNDR at -6 dBFS, stretch | ≥ 90 dB | 79.8 dB, not met | ff_hot, fast | model |
-| power-down current at 85 C, stretch | ≤ 200 nA | 667 nA, not met | ff_hot | transistors, extracted core |
-| input offset, one sigma, untrimmed | reported | 6.74 mV | tt, fast, 30 samples | transistors, extracted core |
-| area of the drawn first integrator | reported | 76641 um2 | | layout |
+| SNDR at -6 dBFS, stretch | ≥ 90 dB | 89.6 dB, not met | ff_hot, economy | model |
+| power-down current at 85 C, stretch | ≤ 200 nA | 669 nA, not met | ff_hot | transistors, extracted core |
+| input offset, one sigma, untrimmed | reported | 1.14 mV | tt, fast, 30 samples | transistors, extracted core |
+| area of the drawn first integrator | reported | 128380 um2 | | layout |
 
 Thermal noise in the SNDR rows is an estimate. ngspice has no periodic noise analysis and its devices are
-silent in a transient, so the model takes the noise of the first integrator from `.noise` of the integrator in
-its integrating phase and from kT/C of the sampling capacitors.
+silent in a transient, so the model takes the noise of the first integrator from `.noise` across the Cs1 plates
+with the integrator in its integrating phase, and from kT/C of the sampling capacitors. The first integrator's
+amplifier leaves 2.8e-11 to 7.3e-11 V^2 in the band on the extracted core, about two thirds of it white noise
+and one third flicker (`doc/noise_budget.md`).
 
 ## Curves
 
@@ -127,21 +129,20 @@ from the same `signoff run`:
 
 ![wake-up](wakeup.png)
 
-Drawn first-integrator core (ota1 below, sc1 above), 76641 um2:
+Drawn first-integrator core (ota1 below, sc1 above), 128380 um2:
 
 ![int1](int1_layout.png)
 
 ## Limitations
 
-- The SNDR at -6 dBFS misses 84 dB everywhere but ss_cold in economy (79.8 to 85.5 dB). The first
-  integrator's amplifier noise, flicker and sampled channel noise of its folding sinks, enters the input at a
-  gain of 1 in the band. A chopped first integrator is the planned fix.
-- The wake-up row (8 clocks) is met only at ss_cold in fast mode (6 clocks) on the extracted core. The
-  common modes carry a ripple of about 5 mV that follows the decisions and cross 10 mV late in the run. The
-  bitstream mean from clock 16 is within its limits in every case.
-- With device mismatch the static common-mode error of the switched-capacitor CMFB has a sigma of 10 to
-  18 mV, against the 10 mV of the wake-up criterion.
-- The power-down current at 85 C is 667 nA at the fast corner, from the leakage of the low-threshold switches
+- The wake-up row (8 clocks) is met at tt in both speeds and at ss_cold in fast mode (2 to 6 clocks) on the
+  extracted core, and missed at ss_cold in economy and at ff_hot. The switched-capacitor CMFB of each
+  amplifier has no gain, and the ota1 output settles 10.7 to 16.9 mV off VCM there, with the ota2 input
+  following it. The bitstream mean from clock 16 is within its limits in every case.
+- With device mismatch the static common-mode error of that CMFB has a sigma of 10 to 18 mV (measured on an
+  earlier first stage), against the 10 mV of the wake-up criterion.
+- The SNDR at -6 dBFS is 89.6 to 92.5 dB on the model, just under the 90 dB stretch figure at ff_hot.
+- The power-down current at 85 C is 669 nA at the fast corner, from the leakage of the low-threshold switches
   and the logic.
-- The input offset is not trimmed (6.74 mV one sigma).
+- The input offset is not trimmed (1.14 mV one sigma).
 - The decimator has no droop compensation (11.8 dB at the band edge).
