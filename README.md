@@ -350,11 +350,11 @@ before the rising edges of clocks 17 to 64, over the largest transistor x1 there
 
 ### Amplitude and overload
 
-`make sweep` runs the model with the ff_hot parameters of the `.ci/run` above (`tools/sndr_sweep.py`, two
-seeds at each amplitude, outside CI). The SNDR peaks at -1 dBFS, 84.4 dB fast and 86.4 dB economy, and falls
-to 63 dB at 0 dBFS, where the loop overloads. After 512 clocks of a DC input of 1.2 times full scale, x1 and
-x2 are back within 1.1 times their -6 dBFS peaks 10 clocks after the sine returns, and the SNDR over the next
-2^16 clocks is 79.8 dB fast and 81.8 dB economy, as without the overload. `doc/datasheet.md` shows the curve.
+`make sweep` runs the model on one corner's parameters (`tools/sndr_sweep.py`, two seeds at each amplitude,
+outside CI) and measures the recovery from 512 clocks of a DC input of 1.2 times full scale. It was last run
+on an earlier release (commit d144e74, before the degenerated first stage and the mirrored drawing of ota1),
+and its figures do not describe this release; they are not repeated here. `doc/datasheet.md` shows that
+curve, marked as the earlier release's.
 
 ## Decimator
 

@@ -21,6 +21,10 @@ takes a fixed number of clocks.
 | UP, DN | output | tri-level decision (+1, 0, -1), stable at the rising CLK edge |
 | data[25:0], valid | output | decimator word and its strobe (Decimator) |
 
+VINP, VINN, VREFP, VREFN and VCM each charge a 2.5 pF capacitor (Cs1) once a clock, the references through
+the DAC switches, besides the smaller capacitors of the two adders; the figures in this datasheet are for
+sources of 50 ohm.
+
 ## Modes
 
 | Mode | CLK | Signal band | Amplifier bias | Supply current at tt |
@@ -104,28 +108,29 @@ and one third flicker (`doc/noise_budget.md`).
 ## Curves
 
 The curves are drawn by `make plots` (`tools/datasheet_plots.py`, with `tools/sndr_sweep.py` for the amplitude
-sweep) from the runs named with each.
+sweep). The spectrum, the amplitude sweep with its overload figures and the wake-up plot below were made on
+an earlier release (commit d144e74, before the degenerated first stage and the mirrored drawing of ota1) and
+do not describe this one: its SNDR at -6 dBFS is in the performance table above, and its wake-up in
+Limitations. They show the shape of each curve only.
 
-Output spectrum of the model at -6 dBFS, both speeds, with the parameters measured at ff_hot, the corner
-with the lowest SNDR (the plot shows noise seed 1; the four seeds together give 79.8 dB fast and 82.0 dB
-economy):
+Output spectrum of the model at -6 dBFS, both speeds, earlier release (commit d144e74), with the parameters
+measured at ff_hot on that release (the plot shows noise seed 1):
 
 ![spectrum](spectrum.png)
 
-SNDR against input amplitude on the model at ff_hot (`make sweep`, two seeds at each amplitude):
+SNDR against input amplitude on the model, earlier release (commit d144e74), ff_hot parameters of that
+release (`make sweep`, two seeds at each amplitude):
 
 ![SNDR against amplitude](sndr_amplitude.png)
 
-The SNDR rises decibel for decibel from -80 dBFS, where it is 5.6 dB in fast mode and 7.6 dB in economy, so
-the noise floor lies about 86 and 88 dB below full scale. It peaks at -1 dBFS (84.4 and 86.4 dB) and falls to
-63 dB at full scale, where the loop overloads, so the usable input range is up to -1 dBFS (±0.80 V
-differential). After 512 clocks of a DC input of 1.2 times full scale, the model's integrators are back within
-1.1 times their -6 dBFS peaks 10 clocks after the input returns to the sine, in both speeds, and the SNDR of
-the next 2^16 clocks (79.8 and 81.8 dB, two seeds) equals that of a run without overload. The overload figures
-rest on the model's output swing limit, which is an estimate from the output stage's headroom.
+On that release the SNDR rose decibel for decibel from -80 dBFS, peaked at -1 dBFS and fell at full scale,
+where the loop overloads, and after 512 clocks of a DC input of 1.2 times full scale the model's integrators
+were back within 1.1 times their -6 dBFS peaks 10 clocks after the input returned to the sine. The figures of
+that sweep are not repeated here, because they do not hold for this release. The overload behaviour rests on
+the model's output swing limit, which is an estimate from the output stage's headroom.
 
 Wake-up of the common modes and the bias current on transistors, fast mode, half-scale input, ff_hot,
-from the same `signoff run`:
+earlier release (commit d144e74); it shows a decision ripple that this release's mirrored drawing removed:
 
 ![wake-up](wakeup.png)
 
