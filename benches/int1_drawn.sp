@@ -1,5 +1,5 @@
 waltz drawn first integrator loop gain, ota1 and sc1 alone
-* phase 2 held: cs1 on the summing nodes with its plates on vcm, cs2 tracking x1
+* phase 2 held: cs1 on the summing nodes with its plates on the DAC level, cs2 tracking x1
 
 * bias as the bias cell gives it, from signoff sim signoff/waltz.toml ota1_loop at each corner
 * The corners differ in temperature, so the table is keyed on it: ss_cold -40 C, tt 27 C, ff_hot 85 C.
@@ -36,10 +36,22 @@ rvbcm vbcm_s vbcm 50
 
 * integrator, loop broken at the amplifier inputs
 xsc vdd vss inp inn refp refn cm vcmi sp sn x1p x1n low high low high high low
-+ low high low high high low sc1
++ dup dupb ddn ddnb dz dzb sc1
 xota vdd vss drivep driven x1p x1n cm vcmi vbcm low high low high high low ib ota1
-vbreakp drivep sn dc 0 ac 0.5
-vbreakn driven sp dc 0 ac -0.5
+vbreakp drivep sn dc 0 ac 0
+vbreakn driven sp dc 0 ac 0
+iinjp vss drivep dc 0 ac 0
+iinjn vss driven dc 0 ac 0
+
+* DAC level held in phase 2: vdac at 0, 1 or -1 puts Cs1's plates on vcm, on vrefp and vrefn,
+* or on vrefn and vrefp
+vdac dac 0 0
+bdup dup 0 v = v(dac) > 0.5 ? v(high) : v(low)
+bdupb dupb 0 v = v(dac) > 0.5 ? v(low) : v(high)
+bddn ddn 0 v = v(dac) < -0.5 ? v(high) : v(low)
+bddnb ddnb 0 v = v(dac) < -0.5 ? v(low) : v(high)
+bdz dz 0 v = abs(v(dac)) < 0.5 ? v(high) : v(low)
+bdzb dzb 0 v = abs(v(dac)) < 0.5 ? v(low) : v(high)
 
 * dc closure: 1 tohm with vcm - vcmi across each ci, and the cmfb's steady charge
 * The cmfb control node closes through 1 gohm, as in ota1_loop, because of junction leakage at 85 C.
@@ -57,21 +69,11 @@ xloadn x1n vcmi sky130_fd_pr__cap_mim_m3_1 w=16.88 l=16.88
 .option gmin=1e-15
 
 .control
-save v(sp) v(sn) v(drivep) v(driven) v(x1p) v(x1n) v(vcmi)
+save v(sp) v(sn) v(drivep) v(driven) v(x1p) v(x1n) i(vbreakp) i(vbreakn) v(vcmi)
 op
 let in_cm_mv = ((v(sp) + v(sn))/2 - v(vcmi))*1e3
 echo "in_cm_mv = $&in_cm_mv"
 
-ac dec 20 1 10G
-let loop = -(v(sn) - v(sp))/(v(drivep) - v(driven))
-let open = (v(x1p) - v(x1n))/(v(drivep) - v(driven))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let open_db = db(open)
-meas ac gain_db find open_db at=10
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=$&ugf_hz
-let pm_deg = 180 + phase_deg
-echo "pm_deg = $&pm_deg"
+.include benches/double_injection.inc
 .endc
 .end

@@ -1,5 +1,5 @@
 waltz first integrator loop gain in its integrating phase
-* phase 2 held: cs1 on the summing nodes with its plates on vcm, cs2 tracking x1
+* phase 2 held: cs1 on the summing nodes with its plates on the DAC level, cs2 tracking x1
 
 * supply, references, controls
 vsup vdd 0 {vdd}
@@ -25,10 +25,22 @@ xbias vdd vss high eco ib1 ib2 vcmi vbcm bias
 
 * integrator, loop broken at the amplifier inputs
 xsc vdd vss inp inn refp refn cm vcmi sp sn x1p x1n low high low high high low
-+ low high low high high low sc1
++ dup dupb ddn ddnb dz dzb sc1
 xota vdd vss drivep driven x1p x1n cm vcmi vbcm low high low high high low ib1 ota1
-vbreakp drivep sn dc 0 ac 0.5
-vbreakn driven sp dc 0 ac -0.5
+vbreakp drivep sn dc 0 ac 0
+vbreakn driven sp dc 0 ac 0
+iinjp vss drivep dc 0 ac 0
+iinjn vss driven dc 0 ac 0
+
+* DAC level held in phase 2: vdac at 0, 1 or -1 puts Cs1's plates on vcm, on vrefp and vrefn,
+* or on vrefn and vrefp
+vdac dac 0 0
+bdup dup 0 v = v(dac) > 0.5 ? v(high) : v(low)
+bdupb dupb 0 v = v(dac) > 0.5 ? v(low) : v(high)
+bddn ddn 0 v = v(dac) < -0.5 ? v(high) : v(low)
+bddnb ddnb 0 v = v(dac) < -0.5 ? v(low) : v(high)
+bdz dz 0 v = abs(v(dac)) < 0.5 ? v(high) : v(low)
+bdzb dzb 0 v = abs(v(dac)) < 0.5 ? v(low) : v(high)
 csp sp vss 15f
 csn sn vss 15f
 
@@ -63,7 +75,7 @@ cx1n x1n vss 70f
 
 .control
 * The bias is read in the bias cell, because the drawn ota1 is flat and its devices are renamed.
-save v(sp) v(sn) v(drivep) v(driven) v(x1p) v(x1n) v(vcmi) v(vbcm)
+save v(sp) v(sn) v(drivep) v(driven) v(x1p) v(x1n) i(vbreakp) i(vbreakn) v(vcmi) v(vbcm)
 + @m.xbias.xib10.msky130_fd_pr__nfet_01v8[id] @m.xbias.xib11.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xib12.msky130_fd_pr__nfet_01v8[id] @m.xbias.xib13.msky130_fd_pr__nfet_01v8[id]
 op
@@ -77,16 +89,6 @@ echo "ib_ua = $&ib_ua"
 echo "vcmi_v = $&vcmi_v"
 echo "vbcm_v = $&vbcm_v"
 
-ac dec 20 1 10G
-let loop = -(v(sn) - v(sp))/(v(drivep) - v(driven))
-let open = (v(x1p) - v(x1n))/(v(drivep) - v(driven))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let open_db = db(open)
-meas ac gain_db find open_db at=10
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_deg find loop_deg at=$&ugf_hz
-let pm_deg = 180 + phase_deg
-echo "pm_deg = $&pm_deg"
+.include benches/double_injection.inc
 .endc
 .end
