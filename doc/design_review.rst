@@ -294,7 +294,7 @@ model and decimator) were reviewed again against the specification.
    * - R41
      - With the old 4.9 kOhm nulling resistors the zero falls at 36 MHz, inside the new loop bandwidth.
      - minor
-     - 2.5 kOhm, between twice 1/gm of the output devices in fast mode and in economy.
+     - 2.5 kOhm, between twice 1/gm of the output devices in fast mode and in economy; 4.4 kOhm since R44.
      - ``ota1_loop`` on the extracted core.
    * - R42
      - The noise target holds with margin, but the 1/Cc argument covers the first stage only, and the poly
@@ -308,3 +308,8 @@ model and decimator) were reviewed again against the specification.
      - minor
      - Not built. The ota2 attempt compared at VCMI instead.
      - ``make amplifiers``, ``make mismatch``.
+   * - R44
+     - A voltage-only loop break overstated ota1's margin; double injection gave 52.2 degrees at ss_cold economy.
+     - moderate
+     - Double injection at each DAC level; nulling resistors 4.4 kOhm.
+     - ``ota1_loop``, ``int1_drawn``.

@@ -82,7 +82,7 @@ into `build/layout/`, and `make plots` draws `doc/int1_layout.png` from the buil
 `signoff run signoff/int1.toml` judges the drawn core: Magic and KLayout DRC, netgen LVS, extraction and
 the row `ota1_pm` on the bench `int1_drawn`, which holds ota1 and sc1 alone with the bias cell's current,
 VCMI and VBCM at each corner and speed (taken from the `ota1_loop` runs and keyed on temperature) and Cs2 as
-kit MIM capacitors. The figures below are from the `signoff run` of `.ci/run` on commit 38c1446.
+kit MIM capacitors. The figures below are from `signoff run signoff/int1.toml` on commit d3da3fc, outside CI.
 
 | Cell | Area (um2) | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|
@@ -98,33 +98,44 @@ nulling nodes and 9 fF to the CMFB sense node. The wiring proper is therefore ab
 node and about 330 fF on each output. The extra capacitance is pessimistic and stays in the simulated
 netlists. `python3 tools/net_symmetry.py build/extracted/int1.spice` prints each pair's summed capacitance
 and the sense node's coupling to the two outputs, and the unit tests hold them within 2 fF and 1 fF. On
-commit 38c1446 the largest difference of a pair is 0.60 fF (sp and sn), and the sense node couples 9.05 fF
-to each output. Magic extracts one device per finger, 484 MOS in int1, and the finger-merged copy that the
+commit 38c1446, and again on commit d3da3fc with the longer nulling resistors, the largest difference of a
+pair is 0.60 fF (sp and sn), and the sense node couples 9.05 fF to each output; the breakdown of the
+summing-node and output capacitance above was read on commit 38c1446 only. Magic extracts one device per
+finger, 484 MOS in int1, and the finger-merged copy that the
 modulator runs simulate holds 117 (Simulation cost).
 
 The four rows of `waltz` that read the drawn cells, extracted against schematic, fast / economy. The
-extracted columns are the `signoff run` of `.ci/run` on commit 38c1446 (finger-merged netlist, see Simulation
-cost), and `int1_drawn` is from the same run of `signoff/int1.toml` (Magic's netlist). The schematic columns
-are `tools/spicerun CORNER benches/ota1_loop.sp` and `benches/int1_settle.sp` with `eco=0` and `eco=1` on the
-same cells, run outside CI, where int1 carries no wire load:
+extracted columns are from `signoff run signoff/waltz.toml` on commit d3da3fc, outside CI (finger-merged
+netlist, see Simulation cost), and `int1_drawn` is from `signoff run signoff/int1.toml` on the same commit
+(Magic's netlist). The schematic columns are `tools/spicerun CORNER benches/ota1_loop.sp` and
+`benches/int1_settle.sp` with `eco=0` and `eco=1` on the same cells, run outside CI, where int1 carries no
+wire load:
 
 | Corner | ota1 gain (dB), extracted | schematic | ota1 PM (deg), extracted | `int1_drawn` | schematic | settling (ns), extracted | schematic |
 |---|---|---|---|---|---|---|---|
-| tt | 89.2 / 89.2 | 89.2 / 89.2 | 84.1 / 66.8 | 83.7 / 66.8 | 94.2 / 73.2 | 34.3 / 91.2 | 34.2 / 80.1 |
-| ss_cold | 91.4 / 89.3 | 91.6 / 89.6 | 83.6 / 58.1 | 82.1 / 57.8 | 94.3 / 64.4 | 36.8 / 173.5 | 35.0 / 120.4 |
-| ff_hot | 84.6 / 87.0 | 84.6 / 86.8 | 83.4 / 69.3 | 83.1 / 69.5 | 93.7 / 76.5 | 27.8 / 65.1 | 27.3 / 61.4 |
+| tt | 89.2 / 89.2 | 89.2 / 89.2 | 72.1 / 70.5 | 68.9 / 70.6 | 81.7 / 78.1 | 51.1 / 94.6 | 49.6 / 89.3 |
+| ss_cold | 91.4 / 89.3 | 91.6 / 89.6 | 78.6 / 59.9 | 73.9 / 59.6 | 90.6 / 67.2 | 57.1 / 134.4 | 55.9 / 97.3 |
+| ff_hot | 84.6 / 87.0 | 84.5 / 86.8 | 67.0 / 71.9 | 64.5 / 72.1 | 75.5 / 80.2 | 43.9 / 73.6 | 39.4 / 70.4 |
 
-The drawn wiring costs 6 to 11 degrees of phase margin and up to 53 ns of economy settling at ss_cold, and
-the gain does not move. The economy margin at ss_cold, 58.1 degrees, is inside the specification's 55 and
-below the 60 degrees aimed at for this design. The status column of signoff's table reads "met on the
+The phase margins are those of the loop gain measured by double injection (`benches/double_injection.inc`):
+a voltage and a current injection at the break between the summing nodes and the amplifier inputs, combined
+as T = (Tv Ti - 1)/(Tv + Ti + 2), in phase 2 with Cs1's plates at each DAC level, the worst of the three.
+A voltage injection alone overstates the margin here, because the input pair's gate capacitance is not small
+against the summing node's (`doc/failures.md`, First-integrator phase margin read across a voltage source).
+The drawn wiring costs 7 to 12 degrees of phase margin and up to 37 ns of economy settling at ss_cold, and
+the gain does not move. The economy margin at ss_cold, 59.9 degrees, is inside the specification's 55 and
+just under the 60 degrees aimed at for this design. The 4.4 kOhm nulling resistors place the Miller zero near
+crossover in fast mode, which lifts crossover and slows the last part of the fast-mode settling (57.1 ns at
+ss_cold against the 75 allowed). The status column of signoff's table reads "met on the
 schematic" for these rows, because each of their benches also holds cells that are not drawn (the bias cell
 and the next stage in both, and the logic and comparators in `int1_settle`); ota1 and sc1 in them are the
 extracted netlists.
 
 ## Results
 
-The figures in this section come from the `signoff run` of `.ci/run` on a clean clone of commit 38c1446
-(SIGNOFF PASS for int1, SIGNOFF OPEN for waltz with the wake-up row open), unless a row names another run.
+The figures in this section come from `signoff run signoff/waltz.toml` and `signoff run signoff/int1.toml`
+on commit d3da3fc, outside CI (SIGNOFF PASS for int1 once its pending rows were removed, SIGNOFF OPEN for
+waltz with the wake-up row open), unless a row names another run.
 ota1, sc1 and int1 are simulated from their extracted netlists (Magic's, capacitance only, with fingers
 merged) and every other block from its schematic with junction areas and estimated wire loads. Both speeds
 are given as fast / economy.
@@ -132,26 +143,26 @@ are given as fast / economy.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ota1 DC gain (dB), extracted | ≥ 46 | 89.2 / 89.2 | 91.4 / 89.3 | 84.6 / 87.0 |
-| ota1 loop phase margin (deg), extracted | ≥ 55 | 84.1 / 66.8 | 83.6 / 58.1 | 83.4 / 69.3 |
+| ota1 loop phase margin (deg), extracted | ≥ 55 | 72.1 / 70.5 | 78.6 / 59.9 | 67.0 / 71.9 |
 | ota2 loop phase margin (deg) | ≥ 55 | 76.6 / 67.4 | 80.9 / 63.2 | 74.4 / 69.3 |
-| first integrator settling, full-scale DAC step (ns), extracted | ≤ 75 / ≤ 300 | 34.3 / 91.2 | 36.8 / 173.5 | 27.8 / 65.1 |
+| first integrator settling, full-scale DAC step (ns), extracted | ≤ 75 / ≤ 300 | 51.1 / 94.6 | 57.1 / 134.4 | 43.9 / 73.6 |
 | bias current after a supply ramp of 1 us and 100 us (uA) | ≥ 1 | 5.87 | 4.09 | 8.13 |
 | wake-up (clocks) | ≤ 8 | 3 / 2 | 6 / 177 | 177 / 177 |
 | bitstream mean, clocks 16 to 175, din 0.5 | 0.48 to 0.52 | 0.500 / 0.500 | 0.506 / 0.506 | 0.500 / 0.494 |
 | bitstream mean, din -0.5 | -0.52 to -0.48 | -0.494 / -0.494 | | |
-| bitstream mean with mismatch, 3 seeds, fast | 0.48 to 0.52 | 0.500, 0.500, 0.500 | | |
+| bitstream mean with mismatch, 3 seeds, fast | 0.48 to 0.52 | 0.494, 0.494, 0.500 | | |
 | supply current (mA) | ≤ 1.6 / ≤ 0.45 | 0.950 / 0.270 | 0.600 / 0.169 | 1.375 / 0.395 |
 | clocks with UP and DN both high, from clock 1 | none | 0 / 0 | 0 / 0 | 0 / 0 |
-| ota1 output common mode at the end of the run (mV) | none | -8.5 / -4.8 | 5.3 / 10.7 | -16.9 / -14.4 |
-| ota2 input common mode at the end of the run (mV) | none | 8.3 / 3.8 | -5.5 / -11.0 | 17.3 / 12.6 |
-| largest spread of the decision-class means of the four common modes (mV) | none | 0.37 / 0.48 | 0.27 / 0.12 | 0.30 / 0.27 |
-| first integrator's in-band amplifier noise across Cs1 (V^2), extracted | none | 4.8e-11 / 5.6e-11 | 2.8e-11 / 4.2e-11 | 6.6e-11 / 7.3e-11 |
-| SNDR at -6 dBFS on the model (dB) | ≥ 84 | 91.1 / 90.7 | 92.5 / 91.7 | 90.0 / 89.6 |
-| model against transistors, x1 over clocks 16 to 63 (% of peak) | ≤ 5 | 0.53 / 0.48 | 0.21 / 0.25 | 0.25 / 0.25 |
+| ota1 output common mode at the end of the run (mV) | none | -8.1 / -4.8 | 5.1 / 10.7 | -16.8 / -14.3 |
+| ota2 input common mode at the end of the run (mV) | none | 8.1 / 3.8 | -5.4 / -11.0 | 17.4 / 12.5 |
+| largest spread of the decision-class means of the four common modes (mV) | none | 0.34 / 0.47 | 0.08 / 0.10 | 0.32 / 0.22 |
+| first integrator's in-band amplifier noise across Cs1 (V^2), extracted | none | 5.7e-11 / 5.6e-11 | 3.0e-11 / 4.0e-11 | 8.0e-11 / 7.5e-11 |
+| SNDR at -6 dBFS on the model (dB) | ≥ 84 | 90.5 / 90.6 | 92.2 / 91.8 | 89.3 / 89.5 |
+| model against transistors, x1 over clocks 16 to 63 (% of peak) | ≤ 5 | 0.52 / 0.50 | 0.23 / 0.25 | 0.27 / 0.24 |
 | decimator bench: wrong words / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | decimator flow: routing violations, worst setup and hold slack over four corners (ns) | 0, ≥ 0, ≥ 0 | 0, 76.79, 0.210 | | |
-| input offset, one sigma of 30 samples (mV), fast | reported | 1.14 | | |
-| SNDR on the model, stretch (dB) | ≥ 90 | 91.1 / 90.7 | 92.5 / 91.7 | 90.0 / 89.6 |
+| input offset, one sigma of 30 samples (mV), fast | reported | 1.77 | | |
+| SNDR on the model, stretch (dB) | ≥ 90 | 90.5 / 90.6 | 92.2 / 91.8 | 89.3 / 89.5 |
 | power-down current at 85 C, stretch (nA) | ≤ 200 | 104 / 103 | 17.6 / 17.0 | 669 / 668 |
 | area of int1 (um2) | reported | 128380 | | |
 
@@ -207,31 +218,41 @@ sinks).
 schematic cells, at the crossings that the sign-off corners leave out: ss_hot (ss, 1.62 V, 85 C),
 ff_hot_lowv (ff, 1.62 V, 85 C), ss_cold_rlow (ss, 1.62 V, -40 C, low R and C), tt_rchigh and tt_rclow
 (tt with high and with low R and C) and ff_rchigh (ff, 1.98 V, 85 C, high R and C), and ss_cold. Its
-last run, two releases back (before the low-threshold folding sinks and before the degenerated first stage of
-ota1), gave the table below. `make crossings` has not been run on the present first stage; it is kept as the
-record of that run.
+run on commit d3da3fc (outside CI, three jobs) gave, fast / economy:
 
 | Crossing | ota1 PM (deg) | ota2 PM (deg) | settling (ns) | bias (uA) | minimum phase gap (ns) | worst Cs1 switch (Ohm) |
 |---|---|---|---|---|---|---|
-| ss_cold | 82.9 / 63.8 | 80.9 / 63.2 | 38.7 / 125.2 | 4.09 | 6.87 | 781 |
-| ss_hot | 84.4 / 68.3 | 81.9 / 67.1 | 40.2 / 110.7 | 5.74 | 5.76 | 411 |
-| ff_hot_lowv | 76.8 / 67.2 | 75.3 / 67.8 | 35.3 / 76.0 | 7.80 | 3.36 | 249 |
-| ss_cold_rlow | 76.2 / 61.4 | 75.1 / 60.7 | 29.7 / 93.4 | 5.74 | 4.46 | 781 |
-| tt_rchigh | 81.5 / 69.5 | 79.5 / 69.2 | 33.1 / 85.3 | 5.06 | 5.23 | 237 |
-| tt_rclow | 75.0 / 65.4 | 73.5 / 65.2 | 34.0 / 71.3 | 7.08 | 3.34 | 237 |
-| ff_rchigh | 83.2 / 73.5 | 81.2 / 73.5 | 35.8 / 80.8 | 5.81 | 5.11 | 165 |
+| ss_cold | 90.6 / 67.2 | 80.9 / 63.2 | 55.9 / 97.3 | 4.09 | 6.87 | 781 |
+| ss_hot | 88.6 / 77.9 | 81.9 / 67.1 | 62.5 / 108.3 | 5.74 | 5.76 | 411 |
+| ff_hot_lowv | 84.5 / 75.8 | 75.3 / 67.8 | 39.3 / not timed | 7.80 | 3.36 | 249 |
+| ss_cold_rlow | latched / 62.7 | 75.1 / 60.7 | 31.1 / 43.0 | 5.74 | 4.46 | 781 |
+| tt_rchigh | 82.5 / 80.8 | 79.5 / 69.2 | 63.6 / not timed | 5.06 | 5.23 | 237 |
+| tt_rclow | 80.8 / 74.9 | 73.5 / 65.2 | 37.2 / 66.0 | 7.08 | 3.34 | 237 |
+| ff_rchigh | 74.8 / 86.8 | 81.2 / 73.5 | 66.7 / 121.2 | 5.81 | 5.11 | 165 |
 
-Every row and the logic check (no wrong decision, strobe after one complete phase pair) hold there. The
-whole modulator at the two hot low-supply crossings, schematic core:
+The logic check finds no wrong decision and a positive strobe margin (0.30 to 0.79 ns) at every crossing.
+Two entries are not figures of the circuit:
+
+- "not timed": at ff_hot_lowv and tt_rchigh in economy `int1_settle` prints 384.1 and 381.6 ns, the whole
+  phase, because its reference run, with a clock four times slower than economy's, never releases RST
+  (read from the waveform at tt_rchigh), so the step is timed against a reference that never moved. The
+  integrator's own step in the timed run reaches its level (read from the same waveform). The same happens
+  with 2.5 kOhm nulling resistors; the bench's reference run is not mended here.
+- "latched": at ss_cold_rlow in fast mode `ota1_loop` finds an operating point with the input common mode at
+  +720 mV, 51.4 dB of gain and a crossover of 2.2 MHz; it prints 87.5 degrees, which is not the working
+  amplifier's margin. The same point is found with 2.5 kOhm. The benches that start from reset at that
+  crossing (`int1_settle`, 31.1 ns) run normally.
+
+The whole modulator at the two hot low-supply crossings, schematic core:
 
 | Crossing | mean | wake-up | ota2 input, static (mV) | ota2 output, static (mV) |
 |---|---|---|---|---|
-| ss_hot | 0.500 / 0.500 | 177 / 177 | 6.4 / 2.1 | 14.6 / 10.8 |
-| ff_hot_lowv | 0.500 / 0.500 | 177 / 2 | 13.0 / 5.9 | -4.2 / -8.0 |
+| ss_hot | 0.500 / 0.500 | 177 / 177 | 12.0 / 8.1 | 14.6 / 10.9 |
+| ff_hot_lowv | 0.500 / 0.500 | 3 / 2 | 8.9 / 5.4 | -4.3 / -8.0 |
 
-These two cases miss the wake-up criterion on the schematic too. At ss_hot the ota2 output common mode
-sits 11 to 15 mV high (static CMFB error), and at ff_hot_lowv in fast mode the ota2 input sits 13 mV high,
-which follows the ota1 output error of -10 mV through Cs2. Both stand as a listed case in `signoff/pending`.
+At ss_hot the wake-up criterion is missed on the schematic too: the ota2 output common mode sits 11 to
+15 mV high (static CMFB error) and the ota2 input 12 mV high in fast mode, which follows the ota1 output
+error of -11.6 mV through Cs2. It stands as a listed case in `signoff/pending`.
 
 ## Mismatch
 
@@ -252,9 +273,12 @@ The common-mode spread is the weak point: the static error of the switched-capac
 offset between each OTA's control device and the VBCM replica in the bias cell, so mismatch alone
 gives 10 to 18 mV of sigma, against the 10 mV of the wake-up criterion.
 
-The first integrator's input offset (the offset row, 30 samples at tt in the `.ci/run` above) is 1.14 mV one
+The first integrator's input offset (the offset row, 30 samples at tt in the run above) is 1.77 mV one
 sigma with the wide input pair and degenerated sinks of this release, against 6.74 mV with the undegenerated
-low-threshold sinks before. `make mismatch` has not been run on the present first stage.
+low-threshold sinks before. The release before this one gave 1.14 mV with the same circuit apart from the
+nulling resistors, which carry no DC current; the redrawn layout lists its devices in another order in the
+extracted netlist (compared line by line), so the fixed seeds draw each device's mismatch differently and the
+two figures are two samples of 30. `make mismatch` has not been run on the present first stage.
 
 The whole modulator with mismatch, schematic core, at ff_hot (the corner with the largest common-mode
 means above), fast mode, half scale, 176 clocks, from `SETS=wake make mismatch` (`tools/mismatch`, seeds
@@ -321,18 +345,20 @@ bin 37 of 2^16 points (2.89 kHz fast, 0.72 kHz economy) after 1024 clocks, with 
 two beside it, the noise is bins 2 to 128 (the band edge) without them. Summing four records keeps the
 scatter between seed sets under the 0.55 dB of a single record.
 
-From the `signoff run` of `.ci/run` on commit 38c1446, fast / economy (noise as rms in the band, referred to
+From `signoff run signoff/waltz.toml` on commit d3da3fc, outside CI, fast / economy (noise as rms in the band, referred to
 the input; end-of-phase error of a full-scale DAC step, transistor step / model with its fitted tau and SR):
 
 | Corner | SNDR (dB) | amplifier noise (uV) | kT/C of Cs1 (uV) | tau1 (ns) | SR1 (V/us) | end-of-phase error (%) | offset1 (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 91.1 / 90.7 | 6.9 / 7.5 | 3.6 / 3.6 | 4.5 / 14.6 | 992 / 309 | 0.00005, 0 / 0.0003, 0 | 0.13 / 0.13 |
-| ss_cold | 92.5 / 91.7 | 5.3 / 6.4 | 3.0 / 3.0 | 3.8 / 20.6 | 36 / 12 | 0.0001, 0 / 0.00006, 0 | 0.11 / 0.11 |
-| ff_hot | 90.0 / 89.6 | 8.1 / 8.5 | 4.2 / 4.2 | 4.0 / 10.9 | 1131 / 415 | 0.0002, 0 / 0.0002, 0 | 0.16 / 0.16 |
+| tt | 90.5 / 90.6 | 7.5 / 7.5 | 3.6 / 3.6 | 7.3 / 20.5 | 618 / 220 | 0.0001, 0.0005 / 0.0002, 0 | 0.13 / 0.13 |
+| ss_cold | 92.2 / 91.8 | 5.5 / 6.3 | 3.0 / 3.0 | 7.8 / 28.7 | 578 / 157 | 0.0018, 0.0020 / 0.0001, 0.0002 | 0.11 / 0.11 |
+| ff_hot | 89.3 / 89.5 | 9.0 / 8.7 | 4.2 / 4.2 | 6.0 / 11.4 | 747 / 395 | 0.0002, 0.00002 / 0.0002, 0 | 0.16 / 0.16 |
 
 The signal at -6 dBFS is 318 mV rms, so 84 dB needs all in-band noise under 20 uV rms, and the amplifier now
-takes 5.3 to 8.5 uV of it (2.8e-11 to 7.3e-11 V^2 against the design's 1.6e-10; `doc/noise_budget.md` has each
-device's share). With the model's nominal parameters and no noise its SNDR is 95.8 dB, which is set by
+takes 5.5 to 9.0 uV of it (3.0e-11 to 8.0e-11 V^2 against the design's 1.6e-10; `doc/noise_budget.md` has each
+device's share). The 4.4 kOhm nulling resistors raise the fast-mode crossover, so more of the amplifier's
+wideband noise is left across Cs1 and folds into the band: at ff_hot in fast mode 8.0e-11 V^2 and 89.3 dB,
+against 6.6e-11 V^2 and 90.0 dB with 2.5 kOhm (the `.ci/run` on commit 38c1446). With the model's nominal parameters and no noise its SNDR is 95.8 dB, which is set by
 in-band distortion of the loop and not by quantization noise. Where the fitted slew rate is ten times the
 step over tau, the step showed no slewing and the fit is the exponential alone. The capacitor ratios from the extracted netlist
 are k1 = 0.500 and adder weights of 1.527 to 1.528 and 1.886 to 1.890, which give an NTF pole radius of 0.486
@@ -555,13 +581,17 @@ The tools are ngspice 45, Magic, netgen and KLayout, Icarus Verilog, Yosys and O
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest,
 and `signoff`. The plots also need matplotlib.
 
-A `.ci/run` on a clean clone of commit 38c1446 (the code of this release) with an empty HOME and eight cores
+A `.ci/run` on a clean clone of commit 38c1446 (the release before, with 2.5 kOhm nulling resistors in ota1) with an empty HOME and eight cores
 took 27.4 minutes (1641 s) of wall time and 186.1 CPU-minutes (user plus system time of every process it
 ran), and ended with SIGNOFF PASS for int1 and SIGNOFF OPEN for waltz (spec 18 of 19 items, faults 2 of 2).
-The commits after it change only this README, the datasheet, its curves and the Makefile's path to the
-sign-off results, which CI does not read. 186.1 CPU-minutes is over the project's aim of 120, which a 2-core
+186.1 CPU-minutes is over the project's aim of 120, which a 2-core
 machine at half this speed needs to stay within CI's 120 minutes; the eleven whole-modulator runs take about
 half of it (Design-review records, run times), and no cut has been made yet.
+The code of this release (commit d3da3fc) was run by `signoff run signoff/waltz.toml` outside CI in 82
+minutes and 405 CPU-minutes, with three crossing jobs and five timing runs sharing the eight cores; the
+whole-modulator deck at tt, half scale, took 1202 and 1234 CPU-seconds in fast mode and 1418 and 1446 in
+economy with 2.5 and with 4.4 kOhm nulling resistors (`tools/spicerun` on the schematic, five runs side by
+side), so the resistors cost under 3% of simulation time.
 
 Three planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate

@@ -68,7 +68,7 @@ the decimator.
 
 ## Performance
 
-Every row of the specification, from the `signoff run` of `.ci/run` on this release (commit 38c1446), with its
+Every row of the specification, from `signoff run` on this release (commit d3da3fc, outside CI), with its
 worst figure over the sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -40 C, high R and C; ff_hot:
 ff, 1.98 V, 85 C, low R and C) and both speeds. The first integrator (ota1, sc1) is its extracted layout in
 every row that holds it; the other blocks are schematics with junction areas and estimated wire loads.
@@ -76,34 +76,34 @@ every row that holds it; the other blocks are schematics with junction areas and
 | Row | Limit | Worst figure | Corner, speed | Source |
 |---|---|---|---|---|
 | ota1 open-loop DC gain | ≥ 46 dB | 84.6 dB | ff_hot, fast | extracted |
-| ota1 loop phase margin with its load | ≥ 55 deg | 58.1 deg | ss_cold, economy | extracted |
+| ota1 loop phase margin with its load, by double injection, worst DAC level | ≥ 55 deg | 59.9 deg | ss_cold, economy | extracted |
 | ota2 loop phase margin with its load | ≥ 55 deg | 63.2 deg | ss_cold, economy | schematic |
-| first integrator settling to 0.05%, fast | ≤ 75 ns | 36.8 ns | ss_cold | extracted |
-| first integrator settling to 0.05%, economy | ≤ 300 ns | 173.5 ns | ss_cold | extracted |
+| first integrator settling to 0.05%, fast | ≤ 75 ns | 57.1 ns | ss_cold | extracted |
+| first integrator settling to 0.05%, economy | ≤ 300 ns | 134.4 ns | ss_cold | extracted |
 | bias current after a supply ramp | ≥ 1 uA | 4.09 uA | ss_cold | schematic |
 | wake-up | ≤ 8 clocks | 177 clocks, not met | ss_cold economy, ff_hot both | transistors, extracted core |
 | bitstream mean, half scale, clocks 16 to 175 | 0.48 to 0.52 | 0.506 | ss_cold, both | transistors, extracted core |
 | bitstream mean, negative half scale | -0.52 to -0.48 | -0.494 | tt, both | transistors, extracted core |
-| bitstream mean with mismatch, 3 seeds | 0.48 to 0.52 | 0.500 | tt, fast | transistors, extracted core |
+| bitstream mean with mismatch, 3 seeds | 0.48 to 0.52 | 0.494 | tt, fast | transistors, extracted core |
 | supply current, fast | ≤ 1.6 mA | 0.950 mA | tt | transistors, extracted core |
 | supply current, economy | ≤ 0.45 mA | 0.270 mA | tt | transistors, extracted core |
-| SNDR at -6 dBFS | ≥ 84 dB | 89.6 dB | ff_hot, economy | model |
-| model against transistors, sampled x1 | ≤ 5% of peak | 0.53% | tt, fast | model and transistors, extracted core |
+| SNDR at -6 dBFS | ≥ 84 dB | 89.3 dB | ff_hot, fast | model |
+| model against transistors, sampled x1 | ≤ 5% of peak | 0.52% | tt, fast | model and transistors, extracted core |
 | decimator words that differ from the reference | 0 | 0 | | logic, Icarus |
 | decimator outputs unknown after reset | 0 | 0 | | logic, Icarus |
 | decimator routing violations | 0 | 0 | | routed layout, sky130_fd_sc_hd |
 | decimator setup slack, 5% derate | ≥ 0 ns | 76.79 ns | ss_n40C_1v60 | routed layout |
 | decimator hold slack, 5% derate | ≥ 0 ns | 0.210 ns | ff_n40C_1v95 | routed layout |
-| SNDR at -6 dBFS, stretch | ≥ 90 dB | 89.6 dB, not met | ff_hot, economy | model |
+| SNDR at -6 dBFS, stretch | ≥ 90 dB | 89.3 dB, not met | ff_hot, fast | model |
 | power-down current at 85 C, stretch | ≤ 200 nA | 669 nA, not met | ff_hot | transistors, extracted core |
-| input offset, one sigma, untrimmed | reported | 1.14 mV | tt, fast, 30 samples | transistors, extracted core |
+| input offset, one sigma, untrimmed | reported | 1.77 mV | tt, fast, 30 samples | transistors, extracted core |
 | area of the drawn first integrator | reported | 128380 um2 | | layout |
 
 Thermal noise in the SNDR rows is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the model takes the noise of the first integrator from `.noise` across the Cs1 plates
 with the integrator in its integrating phase, and from kT/C of the sampling capacitors. The first integrator's
-amplifier leaves 2.8e-11 to 7.3e-11 V^2 in the band on the extracted core, about two thirds of it white noise
-and one third flicker (`doc/noise_budget.md`).
+amplifier leaves 3.0e-11 to 8.0e-11 V^2 in the band on the extracted core (`doc/noise_budget.md` has each
+device's share).
 
 ## Curves
 
@@ -142,12 +142,12 @@ Drawn first-integrator core (ota1 below, sc1 above), 128380 um2:
 
 - The wake-up row (8 clocks) is met at tt in both speeds and at ss_cold in fast mode (2 to 6 clocks) on the
   extracted core, and missed at ss_cold in economy and at ff_hot. The switched-capacitor CMFB of each
-  amplifier has no gain, and the ota1 output settles 10.7 to 16.9 mV off VCM there, with the ota2 input
+  amplifier has no gain, and the ota1 output settles 10.7 to 16.8 mV off VCM there, with the ota2 input
   following it. The bitstream mean from clock 16 is within its limits in every case.
 - With device mismatch the static common-mode error of that CMFB has a sigma of 10 to 18 mV (measured on an
   earlier first stage), against the 10 mV of the wake-up criterion.
-- The SNDR at -6 dBFS is 89.6 to 92.5 dB on the model, just under the 90 dB stretch figure at ff_hot.
+- The SNDR at -6 dBFS is 89.3 to 92.2 dB on the model, just under the 90 dB stretch figure at ff_hot.
 - The power-down current at 85 C is 669 nA at the fast corner, from the leakage of the low-threshold switches
   and the logic.
-- The input offset is not trimmed (1.14 mV one sigma).
+- The input offset is not trimmed (1.77 mV one sigma).
 - The decimator has no droop compensation (11.8 dB at the band edge).

@@ -247,3 +247,27 @@ device.
   and the slow integral path (62 mV/us) overshoots after release. A faster precharge of the integral node
   and reset boosts of unit devices brought it from 21 to 11 clocks, not below 8. The attempt was set aside
   because it loses a wake-up that the release meets.
+
+## First-integrator phase margin read across a voltage source
+
+- `ota1_loop` and `int1_drawn` took the loop gain as the ratio across a voltage source in series with the
+  amplifier input. That ratio is exact only where the gate side's impedance is far above the summing
+  node's. The 200 um input pair's gate capacitance is not small against the summing node, so the ratio
+  carried an extra in-phase term and overstated the margin by 4 to 9 degrees: 58.1 degrees at ss_cold in
+  economy read as a pass, where double injection (a current injection at the same break, combined by
+  Middlebrook's formula) gives 54.3 degrees with the DAC at zero and 52.2 with the DAC at +1 or -1, extracted.
+- Cause in the circuit: the 2.5 kOhm nulling resistors lay below 1/gm of the output devices in economy at
+  ss_cold (3.2 to 4.1 kOhm there), so the Miller zero sat in the right half plane near crossover in that
+  speed.
+- Fix: both benches measure by double injection at each DAC level and print the worst. The nulling
+  resistors are 4.4 kOhm (res_high_po, l from 9.63 to 16.8 um, in the same row of the drawing, with no change
+  of area). On the schematic at ss_cold in economy, 3.75 kOhm gave 64.3 degrees and 5 kOhm 70.1, against 58.4
+  with 2.5 kOhm; 5 kOhm took fast-mode settling at ss_cold from 35 to 62 ns and the fast margin at ff_hot to
+  67.8 degrees, and 3.75 kOhm left about 2.5 degrees over 55 once extracted. With 4.4 kOhm, extracted
+  (`signoff run` of commit d3da3fc, outside CI): 59.9 degrees at ss_cold in economy (59.6 in `int1_drawn`),
+  67.0 at ff_hot in fast mode (64.5 in `int1_drawn`); fast settling 57.1 ns at ss_cold, up from 36.8; the
+  in-band amplifier noise at ff_hot fast 8.0e-11 V^2, up from 6.6e-11, and the SNDR there 89.3 dB, down
+  from 90.0. The wake-up common modes and the power-down current moved by less than 0.2 mV and 1 nA.
+- Left as it is: in fast mode the 4.4 kOhm puts the zero near crossover, which lifts crossover, slows the
+  last part of settling and widens the noise band. A resistor that follows the speed would keep the fast
+  mode as it was; it needs the speed select inside ota1.

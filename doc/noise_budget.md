@@ -79,3 +79,9 @@ SNDR is in the README.
 | nulling resistors xrz* | 0.00e+00, 7.05e-12 | 1% | 0.00e+00, 4.94e-12 | 6% |
 | everything else | 7.38e-12 | 1% | 6.20e-12 | 8% |
 | total | 6.01e-10 (52% flicker) | | 7.61e-11 (32% flicker) | |
+
+With the 4.4 kOhm nulling resistors of commit d3da3fc, `make noise` gives 5.82e-11 and 5.88e-11 V^2 at tt
+and 8.36e-11 and 7.95e-11 V^2 at ff_hot (fast, economy), 23 to 37% of it flicker. The fast-mode totals are
+18 and 21% above those of commit d5e8ec7, spread over the pair, the sinks and the top sources alike: the
+resistors raise the loop's crossover in fast mode, which widens the band of noise left across Cs1. The
+per-device tables above are of commit d5e8ec7.
