@@ -234,10 +234,11 @@ The logic check finds no wrong decision and a positive strobe margin (0.30 to 0.
 Two entries are not figures of the circuit:
 
 - "not timed": at ff_hot_lowv and tt_rchigh in economy `int1_settle` prints 384.1 and 381.6 ns, the whole
-  phase, because its reference run, with a clock four times slower than economy's, never releases RST
-  (read from the waveform at tt_rchigh), so the step is timed against a reference that never moved. The
-  integrator's own step in the timed run reaches its level (read from the same waveform). The same happens
-  with 2.5 kOhm nulling resistors; the bench's reference run is not mended here.
+  phase, because its reference run, with a clock four times slower than economy's, ends with x1 still at
+  zero (a few nV), so the step is timed against a reference that never moved. At tt_rchigh with 2.5 kOhm
+  nulling resistors the same happens, and the waveform shows RST held high through the whole reference run
+  while the timed run's step reaches its level; at ff_hot_lowv 2.5 kOhm gave 63.6 ns. Whether the reference
+  run leaves reset there thus depends on the circuit as well as on the bench, and the bench is not mended here.
 - "latched": at ss_cold_rlow in fast mode `ota1_loop` finds an operating point with the input common mode at
   +720 mV, 51.4 dB of gain and a crossover of 2.2 MHz; it prints 87.5 degrees, which is not the working
   amplifier's margin. The same point is found with 2.5 kOhm. The benches that start from reset at that
@@ -581,17 +582,19 @@ The tools are ngspice 45, Magic, netgen and KLayout, Icarus Verilog, Yosys and O
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest,
 and `signoff`. The plots also need matplotlib.
 
-A `.ci/run` on a clean clone of commit 38c1446 (the release before, with 2.5 kOhm nulling resistors in ota1) with an empty HOME and eight cores
-took 27.4 minutes (1641 s) of wall time and 186.1 CPU-minutes (user plus system time of every process it
-ran), and ended with SIGNOFF PASS for int1 and SIGNOFF OPEN for waltz (spec 18 of 19 items, faults 2 of 2).
-186.1 CPU-minutes is over the project's aim of 120, which a 2-core
-machine at half this speed needs to stay within CI's 120 minutes; the eleven whole-modulator runs take about
-half of it (Design-review records, run times), and no cut has been made yet.
-The code of this release (commit d3da3fc) was run by `signoff run signoff/waltz.toml` outside CI in 82
-minutes and 405 CPU-minutes, with three crossing jobs and five timing runs sharing the eight cores; the
-whole-modulator deck at tt, half scale, took 1202 and 1234 CPU-seconds in fast mode and 1418 and 1446 in
-economy with 2.5 and with 4.4 kOhm nulling resistors (`tools/spicerun` on the schematic, five runs side by
-side), so the resistors cost under 3% of simulation time.
+A `.ci/run` on a clean clone of commit 35c1ff9 (the code of this release; the commit after it changes only
+this README and `signoff/pending`) with an empty HOME and eight cores took 56.2 minutes (3369 s) of wall time
+and 387.7 CPU-minutes (user plus system time of every process it ran), and ended with SIGNOFF PASS for int1
+and SIGNOFF OPEN for waltz (spec 18 of 19 items, faults 2 of 2). Its values.csv of waltz and of int1 equal
+those of the runs on commit d3da3fc that the tables above quote. This is over both aims: 30 minutes on eight
+cores and 120 CPU-minutes, which a 2-core machine at half this speed needs to stay within CI's 120 minutes.
+The `.ci/run` of the release before (commit 38c1446, 2.5 kOhm nulling resistors) took 1641 s and 186.1
+CPU-minutes on the machine of that day. The whole-modulator deck at tt, half scale, took 1202 and 1234
+CPU-seconds in fast mode and 1418 and 1446 in economy with 2.5 and with 4.4 kOhm (`tools/spicerun` on the
+schematic, five runs side by side), so the resistors cost under 3% of simulation time; the rest of the rise
+was not traced to a cause in the project, and the machine's own pace was not measured. The eleven
+whole-modulator runs take about half of the CPU time (Design-review records, run times), and no cut has been
+made yet.
 
 Three planted faults are in `tests/faults/`, and `signoff run` applies each to a copy of the project. In
 `startup_on_wrong_gate.patch` the start-up device pulls the NMOS gate line down in place of the PMOS gate
