@@ -25,7 +25,9 @@ def analytic():
     return margin(loop), margin(voltage_ratio)
 
 
-def figures(tmp_path):
+@pytest.fixture(scope="module")
+def figures():
+    """The figures that the case prints, from one ngspice run."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     run = subprocess.run(["ngspice", "-b", os.path.abspath(CASE)], cwd=os.path.abspath(ROOT),
@@ -36,17 +38,17 @@ def figures(tmp_path):
     return {k: float(v) for k, v in found.items()}
 
 
-def test_margin_of_the_known_loop(tmp_path):
+def test_margin_of_the_known_loop(figures):
     (ugf, pm), (_, pm_voltage) = analytic()
-    got = figures(tmp_path)
+    got = figures
     assert got["pm_deg"] == pytest.approx(pm, abs=0.1)
     assert got["ugf_hz"] == pytest.approx(ugf, rel=0.01)
     # the case is one where the voltage ratio alone is far off, so the test tells the two apart
     assert abs(pm_voltage - pm) > 30
 
 
-def test_each_level_and_the_gain_are_printed(tmp_path):
-    got = figures(tmp_path)
+def test_each_level_and_the_gain_are_printed(figures):
+    got = figures
     for name in ("pm_zero_deg", "pm_up_deg", "pm_down_deg", "gain_db", "pm_deg", "ugf_hz"):
         assert name in got
     assert got["pm_deg"] == min(got["pm_zero_deg"], got["pm_up_deg"], got["pm_down_deg"])

@@ -582,8 +582,8 @@ The tools are ngspice 45, Magic, netgen and KLayout, Icarus Verilog, Yosys and O
 OpenROAD-flow-scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, Python 3 with NumPy and pytest,
 and `signoff`. The plots also need matplotlib.
 
-A `.ci/run` on a clean clone of commit 35c1ff9 (the code of this release; the commit after it changes only
-this README and `signoff/pending`) with an empty HOME and eight cores took 56.2 minutes (3369 s) of wall time
+A `.ci/run` on a clean clone of commit 35c1ff9 (the code of this release; the commits after it change only
+this README, the text of `signoff/pending` and the structure of one unit test) with an empty HOME and eight cores took 56.2 minutes (3369 s) of wall time
 and 387.7 CPU-minutes (user plus system time of every process it ran), and ended with SIGNOFF PASS for int1
 and SIGNOFF OPEN for waltz (spec 18 of 19 items, faults 2 of 2). Its values.csv of waltz and of int1 equal
 those of the runs on commit d3da3fc that the tables above quote. This is over both aims: 30 minutes on eight
